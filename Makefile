@@ -5,7 +5,7 @@ export PDK_ROOT
 PDK := ihp-sg13g2
 export PDK
 CORNER ?= typ
-BUILD := build
+BUILD ?= build
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XHOME := $(abspath $(BUILD))/xschem_home
 
