@@ -9,12 +9,13 @@ BUILD ?= build
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XHOME := $(abspath $(BUILD))/xschem_home
 
-CELLS := bias feedback opamp trim_dac sense comparator deadtime power_stage level_up level_down
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN_CELLS := opamp trim_dac
 BUILT_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(BUILT_CELLS:%=$(BUILD)/netlist/%.spice)
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all netlist logic logic-bench flow tb-typ corners blocks block sim cal test clean
+.PHONY: all netlist logic logic-bench flow tb-typ corners blocks block sim cal test clean opamp-layout opamp-pex
 
 all: netlist logic
 
@@ -48,7 +49,10 @@ sim: logic
 	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|' -e 's|@MISMATCH@|$(if $(SEED),_mismatch)|' \
 	  -e 's|@SEED@|$(if $(SEED),$(SEED),1)|' benches/corners/$(CORNER).spice > $$run/corner.spice; \
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$run/; \
-	for f in $(BUILD)/netlist/*.spice; do cat $$f; echo; done > $$run/cells.spice; \
+	for f in $(BUILD)/netlist/*.spice; do \
+	  cell=$$(basename $$f .spice); \
+	  if [ -f build/extracted/$$cell.spice ]; then cat build/extracted/$$cell.spice; else cat $$f; fi; echo; \
+	done > $$run/cells.spice; \
 	deck=$$(ls benches/$(BENCH).sp benches/blocks/$(BENCH).sp 2>/dev/null | head -1); \
 	{ head -1 $$deck; echo ".include corner.spice"; echo ".include cells.spice"; \
 	  tail -n +2 $$deck | sed 's|\$$ROOT|$(CURDIR)|g'; } > $$run/deck.sp; \
@@ -68,8 +72,21 @@ corners: all
 flow:
 	tclsh scripts/flow.tcl
 
+# Draw the op-amp and trim DAC in Magic
+opamp-layout: netlist
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/opamp_layout.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@for cell in $(DRAWN_CELLS); do \
+	  [ -f $(BUILD)/layout/$$cell.gds ] || { echo "no layout of $$cell, see $(BUILD)/layout/magic.log"; exit 1; }; \
+	done
+
+# Check the drawn cells against their schematics and extract them, capacitance only
+opamp-pex: opamp-layout
+	signoff extract signoff/opamp_core.toml $(DRAWN_CELLS)
+
 # Project tests, then sign-off of every configuration
-test: all flow
+test: all flow opamp-layout
 	tclsh tests/run.tcl
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

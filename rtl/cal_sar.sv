@@ -9,6 +9,7 @@ module cal_sar (
     output logic [5:0] trim,
     output logic       cal,
     output logic       az,
+    output logic       boost,
     output logic       sw_en,
     output logic       done
 );
@@ -19,6 +20,7 @@ module cal_sar (
 
     logic [4:0] step;
     logic [1:0] sign_sync;
+    logic [1:0] enable_sync;
     logic [2:0] bit_index;
     logic [1:0] phase;
 
@@ -31,16 +33,29 @@ module cal_sar (
         else sign_sync <= {sign_sync[0], sign};
     end
 
+    // Synchronise en_sw
+    // This pair has no reset: it samples en_sw during reset too, so the first
+    // search already runs at the bias that tracking will use.
+    always_ff @(posedge clk) begin
+        enable_sync <= {enable_sync[0], en_sw};
+    end
+
     // Step through settle, six bits and the final settle
+    // The bias changes only at the start of a search or once a search is done,
+    // and a rise of en_sw after done starts a new search at tracking bias.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step <= '0;
             trim <= 6'd32;
             cal <= 1'b0;
             az <= 1'b0;
+            boost <= 1'b0;
             done <= 1'b0;
         end else if (!done) begin
             cal <= 1'b1;
+            if (step == 5'd0) begin
+                boost <= enable_sync[1];
+            end
             if (step == 5'(SETTLE - 1)) begin
                 trim <= 6'd32;
                 az <= 1'b1;
@@ -63,9 +78,15 @@ module cal_sar (
                 cal <= 1'b0;
             end
             step <= step + 5'd1;
+        end else if (enable_sync[1] && !boost) begin
+            // Search again, at tracking bias
+            done <= 1'b0;
+            step <= 5'd0;
+        end else if (!enable_sync[1] && boost) begin
+            boost <= 1'b0;
         end
     end
 
-    assign sw_en = done & en_sw;
+    assign sw_en = done & boost & en_sw;
 
 endmodule

@@ -1,7 +1,7 @@
 * cavity_tracker_core
 
 .subckt cavity_tracker_core vdd vss vdig iref env vout sw
-+ code0 code1 code2 code3 code4 code5 cal az sw_en sign
++ code0 code1 code2 code3 code4 code5 cal az boost sw_en sign
 
 * Bias
 xbias vdd vss iref ib_amp ib_ab ib_cmp ib_sense ib_dac bias
@@ -9,15 +9,16 @@ xbias vdd vss iref ib_amp ib_ab ib_cmp ib_sense ib_dac bias
 * Linear path
 xfeedback env vout inp inn cal_h calb_h vdd vss feedback
 xopamp vdd vss inp inn vout ib_amp ib_ab trim_p trim_n cal_h calb_h az_h azb_h
-+ rep_p rep_n opamp
++ rep_p rep_n boost_h boost_hb opamp
 xtrim vdd vss ib_dac code0_h code1_h code2_h code3_h code4_h code5_h
-+ code0_hb code1_hb code2_hb code3_hb code4_hb code5_hb trim_p trim_n trim_dac
++ code0_hb code1_hb code2_hb code3_hb code4_hb code5_hb trim_p trim_n boost_h boost_hb trim_dac
 
 * Switching path
 xsense vdd vss rep_p rep_n ib_sense vsp vsn sense
 xcomparator vdd vss vsp vsn calb_h ib_cmp cmp comparator
-xdeadtime vdd vss cmp sw_en_h gp gn deadtime
+xdeadtime vdd vss cmp sw_en_h sw gp gn deadtime
 xpower vdd vss gp gn sw power_stage
+xdamper vdd vss sw_en_h sw vout damper
 
 * Logic to vdd level
 xup0 vdd vdig vss code0 code0_h code0_hb level_up
@@ -28,6 +29,7 @@ xup4 vdd vdig vss code4 code4_h code4_hb level_up
 xup5 vdd vdig vss code5 code5_h code5_hb level_up
 xupcal vdd vdig vss cal cal_h calb_h level_up
 xupaz vdd vdig vss az az_h azb_h level_up
+xupboost vdd vdig vss boost boost_h boost_hb level_up
 xupsw vdd vdig vss sw_en sw_en_h sw_en_hb level_up
 
 * Comparator sign to the logic

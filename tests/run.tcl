@@ -24,7 +24,7 @@ proc run_case {name deck edits} {
     set handle [open [file join $folder deck.sp] w]
     puts -nonewline $handle $text
     close $handle
-    set status [catch {exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1}]
+    set status [catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp > run.log 2>&1} sh $folder}]
     set figures [dict create]
     set handle [open [file join $folder run.log]]
     foreach line [split [read $handle] \n] {
@@ -99,7 +99,31 @@ expect envelope $figures switching_mhz 40.0 0.5
 expect envelope $figures vgs_p_peak_v 3.1 0.01
 expect envelope $figures vgd_p_peak_v 3.1 0.01
 expect envelope $figures vgs_n_peak_v 2.0 0.01
-expect envelope $figures vgd_n_peak_v 2.0 0.01
+expect envelope $figures vgd_n_peak_v 3.2 0.01
+expect envelope $figures dc_error_mv 12.0 0.05
+expect envelope $figures offset_tracking_mv 0.8 0.01
+expect envelope $figures diode_ns 1.0 0.05
+expect envelope $figures sw_min_v -1.2 0.01
+
+puts "envelope figures with the output error and the offset reversed"
+lassign [run_case envelope_reversed envelope_figures.sp {
+    {vdc vdc 0 pwl(0 12m 9u 12m 9.001u 0)} {vdc vdc 0 pwl(0 -12m 9u -12m 9.001u 0)}
+    {vinp inp inn 0.8m} {vinp inp inn -0.8m}
+}] status figures
+expect envelope_reversed $figures dc_error_mv -12.0 0.05
+expect envelope_reversed $figures offset_tracking_mv 0.8 0.01
+
+puts "envelope figures with a longer diode conduction"
+lassign [run_case envelope_diode envelope_figures.sp {
+    {pulse(0 -1.2 13n 0.3n 0.3n 0.6n 25n)} {pulse(0 -1.2 13n 0.3n 0.3n 1.6n 25n)}
+}] status figures
+expect envelope_diode $figures diode_ns 2.0 0.05
+
+puts "envelope figures with a switch node that never switches"
+set result [run_case envelope_still envelope_figures.sp {
+    {vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)} {vswa swa 0 0}
+}]
+expect_failure envelope_still $result {diode_ns sw_min_v}
 
 puts "envelope figures with calibration never done"
 set result [run_case envelope_no_done envelope_figures.sp {
@@ -109,7 +133,7 @@ expect_failure envelope_no_done $result {efficiency_pct tracking_mv switcher_sha
 
 puts "envelope figures with calibration done late"
 set result [run_case envelope_late envelope_figures.sp {
-    {vdone done 0 pwl(0 0 8u 0 8.001u 1.2)} {vdone done 0 pwl(0 0 9.2u 0 9.201u 1.2)}
+    {vdone done 0 pwl(0 0 8u 0 8.001u 1.2)} {vdone done 0 pwl(0 0 8.6u 0 8.601u 1.2)}
 }]
 expect_failure envelope_late $result {efficiency_pct tracking_mv switcher_share_pct cal_cycles}
 

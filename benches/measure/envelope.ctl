@@ -15,11 +15,19 @@ let t_done = 1
 let t_reset = 1
 meas tran t_done when v(done)=$&vhalf rise=1
 meas tran t_reset when v(rst_n)=$&vhalf rise=1
-if t_done > 9u
-  echo "error: calibration not done by 9 us"
+if t_done > 8.5u
+  echo "error: calibration not done by 8.5 us"
   quit 1
 end
 let cal_cycles = (t_done - t_reset) / 250n
+
+* Take the output error and the trimmed offset before the sine
+let dc_err = v(vout) - v(env)
+let vin = v(xdut.xcore.inp) - v(xdut.xcore.inn)
+meas tran dc_err_mean avg dc_err from=8.5u to=9u
+meas tran vin_mean avg vin from=8.5u to=9u
+let dc_error_mv = 1000 * dc_err_mean
+let offset_tracking_mv = 1000 * abs(vin_mean)
 
 
 * Balance the power over two envelope periods
@@ -55,7 +63,7 @@ let vgd_p_peak_v = (vgd_p_max gt -vgd_p_min) * vgd_p_max + (vgd_p_max le -vgd_p_
 let vgs_n_peak_v = (vgs_n_max gt -vgs_n_min) * vgs_n_max + (vgs_n_max le -vgs_n_min) * (-vgs_n_min)
 let vgd_n_peak_v = (vgd_n_max gt -vgd_n_min) * vgd_n_max + (vgd_n_max le -vgd_n_min) * (-vgd_n_min)
 
-print efficiency_pct tracking_mv switcher_share_pct cal_cycles trim_code
+print efficiency_pct tracking_mv switcher_share_pct cal_cycles trim_code dc_error_mv offset_tracking_mv
 print vgs_p_peak_v vgd_p_peak_v vgs_n_peak_v vgd_n_peak_v
 
 * Count rising switch-node edges between 9.5 and 11.5 us
@@ -69,5 +77,30 @@ let inside = window[1,points - 1]
 let rises = (next gt now) * inside
 let switching_mhz = mean(rises) * length(rises) / 2u / 1e6
 print switching_mhz
+
+* Time the body diode per falling edge, while sw is below -0.4 V
+* The NMOS channel at the peak inductor current stays above -0.4 V, the body diode never does.
+* Each step between two points counts in full below the level, or up to the crossing found by
+* linear interpolation, so the time does not depend on the simulator's step.
+let level = -0.4
+let v0 = v(sw)[0,points - 2]
+let v1 = v(sw)[1,points - 1]
+let t0 = time[0,points - 2]
+let t1 = time[1,points - 1]
+let b0 = v0 lt level
+let b1 = v1 lt level
+let same = v1 eq v0
+let share = (level - v0) / (v1 - v0 + same)
+let step_in = (t0 ge 9.5u) * (t1 le 11.5u)
+let below_s = step_in * (t1 - t0) * (b0 * b1 + b0 * (1 - b1) * share + (1 - b0) * b1 * (1 - share))
+meas tran sw_min min v(sw) from=9.5u to=11.5u
+let falls = mean(rises) * length(rises)
+if falls < 1
+  echo "error: the switch node never switched"
+  quit 1
+end
+let diode_ns = mean(below_s) * length(below_s) / falls * 1e9
+let sw_min_v = sw_min
+print diode_ns sw_min_v
 .endc
 .end

@@ -13,20 +13,23 @@ rdig digs 0 1meg
 vrst rst_n 0 pwl(0 0 1.5u 0 1.501u 1.2)
 vdone done 0 pwl(0 0 8u 0 8.001u 1.2)
 
-* Output 30 mV of 3 MHz away from the envelope
+* Output 12 mV above the envelope before 9 us, then 30 mV of 3 MHz away from it
 venv envs 0 sin(1.5 0.5 1meg)
 renv envs env 50
 venv_out vtrack 0 sin(1.5 0.5 1meg)
-verr verr 0 sin(0 0.03 3meg)
-bout vout 0 v=v(vtrack)+v(verr)
+verr verr 0 sin(0 0.03 3meg 9u)
+vdc vdc 0 pwl(0 12m 9u 12m 9.001u 0)
+bout vout 0 v=v(vtrack)+v(verr)+v(vdc)
 rload vout 0 20
 
 * Inductor carrying 50 mA
 ifeed 0 lx 50m
 lbuck lx 0 1u
 
-* Switch node at 40 MHz
-vsw sw 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)
+* Switch node at 40 MHz, 1 ns below -0.4 V after each fall, down to -1.2 V
+vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)
+vswb swb 0 pulse(0 -1.2 13n 0.3n 0.3n 0.6n 25n)
+bsw sw 0 v=v(swa)+v(swb)
 
 * Logic and gate probes
 xdut gp_level gn_level dut
@@ -44,6 +47,8 @@ xcore gp_in gn_in core
 .subckt core gp_in gn_in
 vgp gp gp_in 0
 vgn gn gn_in 0
+vinn inn 0 0.75
+vinp inp inn 0.8m
 .ends
 
 .tran 0.2n 11.5u 0 1n
