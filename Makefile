@@ -75,7 +75,8 @@ flow:
 # Draw the op-amp and trim DAC in Magic
 opamp-layout: netlist
 	@mkdir -p $(BUILD)/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/opamp_layout.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	LAYOUT_NETLIST=$(BUILD)/netlist LAYOUT_OUT=$(BUILD)/layout \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) scripts/opamp_layout.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@for cell in $(DRAWN_CELLS); do \
 	  [ -f $(BUILD)/layout/$$cell.gds ] || { echo "no layout of $$cell, see $(BUILD)/layout/magic.log"; exit 1; }; \

@@ -72,13 +72,13 @@ C {lab_pin.sym} 820 150 0 0 {name=l40 lab=vss}
 T {hysteresis} 180 400 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 500 0 0 {name=M11 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 0 {name=l41 lab=da}
-C {lab_pin.sym} 220 530 0 0 {name=l42 lab=hsw}
+C {lab_pin.sym} 220 530 0 0 {name=l42 lab=hsa}
 C {lab_pin.sym} 180 500 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 220 500 0 0 {name=l44 lab=vss}
 T {steers ih to the side that holds the state} 260 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=M12 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l45 lab=db}
-C {lab_pin.sym} 420 530 0 0 {name=l46 lab=hsw}
+C {lab_pin.sym} 420 530 0 0 {name=l46 lab=hsb}
 C {lab_pin.sym} 380 500 0 0 {name=l47 lab=outb}
 C {lab_pin.sym} 420 500 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M30 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -93,11 +93,17 @@ C {lab_pin.sym} 820 530 0 0 {name=l54 lab=db}
 C {lab_pin.sym} 780 500 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 820 500 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 700 0 0 {name=M13 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l57 lab=hsw}
+C {lab_pin.sym} 420 670 0 0 {name=l57 lab=hsa}
 C {lab_pin.sym} 420 730 0 0 {name=l58 lab=hs}
 C {lab_pin.sym} 380 700 0 0 {name=l59 lab=hyst_en}
 C {lab_pin.sym} 420 700 0 0 {name=l60 lab=vss}
-T {hysteresis switch} 460 720 0 0 0.15 0.15 {}
+T {hysteresis switch, one for each side} 460 720 0 0 0.15 0.15 {}
+T {A shared switch node shorted da to db through M11 and M12 in every output edge with hyst_en low.} 460 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=M32 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 670 0 0 {name=l200 lab=hsb}
+C {lab_pin.sym} 220 730 0 0 {name=l201 lab=hs}
+C {lab_pin.sym} 180 700 0 0 {name=l202 lab=hyst_en}
+C {lab_pin.sym} 220 700 0 0 {name=l203 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=M14 l=1u w=23.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l61 lab=hs}
 C {lab_pin.sym} 420 930 0 0 {name=l62 lab=vss}

@@ -1,0 +1,8 @@
+* fast transistors cold at high supply, a crossing outside the sign-off corners
+.lib @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff@MISMATCH@
+.lib @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ff@MISMATCH@
+.lib @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs@MISMATCH@
+.lib @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs@MISMATCH@
+.option method=gear reltol=1e-3 rshunt=1e9 gmin=1e-11 seed=@SEED@
+.temp -20
+.param vdd=3.6 vdig=1.32
