@@ -15,7 +15,7 @@ BUILT_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(BUILT_CELLS:%=$(BUILD)/netlist/%.spice)
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all netlist logic logic-bench flow tb-typ corners blocks block sim cal test clean opamp-layout opamp-pex
+.PHONY: crossings all netlist logic logic-bench flow tb-typ corners blocks block sim cal test clean opamp-layout opamp-pex
 
 all: netlist logic
 
@@ -50,15 +50,29 @@ sim: logic
 	  -e 's|@SEED@|$(if $(SEED),$(SEED),1)|' benches/corners/$(CORNER).spice > $$run/corner.spice; \
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$run/; \
 	for f in $(BUILD)/netlist/*.spice; do \
-	  cell=$$(basename $$f .spice); \
-	  if [ -f build/extracted/$$cell.spice ]; then cat build/extracted/$$cell.spice; else cat $$f; fi; echo; \
+	  cell=$$(basename $$f .spice); extracted=build/extracted/$$cell.spice; \
+	  if [ -f benches/$(BENCH).sp ] && [ $$extracted -nt $$f ]; then echo "extracted $$cell" >&2; cat $$extracted; \
+	  else cat $$f; fi; echo; \
 	done > $$run/cells.spice; \
 	deck=$$(ls benches/$(BENCH).sp benches/blocks/$(BENCH).sp 2>/dev/null | head -1); \
 	{ head -1 $$deck; echo ".include corner.spice"; echo ".include cells.spice"; \
-	  tail -n +2 $$deck | sed 's|\$$ROOT|$(CURDIR)|g'; } > $$run/deck.sp; \
+	  tail -n +2 $$deck | sed -e 's|\$$ROOT/build/cal_sar.vvp|$(abspath $(BUILD))/cal_sar.vvp|' -e 's|\$$ROOT|$(CURDIR)|g'; } > $$run/deck.sp; \
 	echo "running $(BENCH) at $(CORNER) in $$run"; \
 	cd $$run && ngspice -b deck.sp > run.log 2>&1; status=$$?; \
 	grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status
+
+# Every block bench, the loop and the noise bench at the sign-off corners and the crossings
+CROSSINGS := typ slow fast slow_hot fast_hot_low fast_cold slow_bcs fast_wcs
+CROSSING_BENCHES := $(BLOCK_BENCHES) loop noise
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing.$(corner).$(bench)))
+
+crossings: netlist logic
+	@$(MAKE) --no-print-directory -k $(CROSSING_RUNS); \
+	tclsh scripts/crossings.tcl $(BUILD)/runs doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+
+crossing.%:
+	@$(MAKE) --no-print-directory sim CORNER=$(word 2,$(subst ., ,$@)) BENCH=$(word 3,$(subst ., ,$@)) > /dev/null 2>&1 \
+	  || echo "$(word 3,$(subst ., ,$@)) at $(word 2,$(subst ., ,$@)) failed"
 
 # Envelope bench at typical
 tb-typ: all

@@ -19,6 +19,8 @@ C {ipin.sym} 1100 -200 0 0 {name=p12 lab=az}
 C {ipin.sym} 1200 -200 0 0 {name=p13 lab=azb}
 C {iopin.sym} 1300 -200 0 0 {name=p14 lab=rep_p}
 C {iopin.sym} 1400 -200 0 0 {name=p15 lab=rep_n}
+C {ipin.sym} 1500 -200 0 0 {name=p16 lab=boost}
+C {ipin.sym} 1600 -200 0 0 {name=p17 lab=boostb}
 T {tail bias} -60 70 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vdd}
@@ -83,25 +85,25 @@ C {lab_pin.sym} 1020 1030 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1020 1000 0 0 {name=l40 lab=vss}
 T {about 0.95 V cascode gate} 1030 1045 0 0 0.15 0.15 {}
 T {output stage and replica} -60 1270 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=M7 l=0.5u w=1200u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=M7 l=0.5u w=600u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l42 lab=gate_p}
 C {lab_pin.sym} 20 1430 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 20 1400 0 0 {name=l44 lab=vdd}
-T {25 mA at 0.8 V drop, 3.0 V} 30 1445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=M8 l=0.6u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half width for gate capacitance, 25 mA at 3.0 V still} 30 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=M8 l=0.6u w=500u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 180 1400 0 0 {name=l46 lab=trim_n}
 C {lab_pin.sym} 220 1430 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 220 1400 0 0 {name=l48 lab=vss}
-T {25 mA at 0.7 V with gate at 1.2 V} 230 1445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=M9 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half width for gate capacitance, 25 mA at 0.7 V} 230 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=M9 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 380 1400 0 0 {name=l50 lab=gate_p}
 C {lab_pin.sym} 420 1430 0 0 {name=l51 lab=rep_p}
 C {lab_pin.sym} 420 1400 0 0 {name=l52 lab=vdd}
 T {1/100 of M7} 430 1445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=M10 l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=M10 l=0.6u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l53 lab=rep_n}
 C {lab_pin.sym} 580 1400 0 0 {name=l54 lab=trim_n}
 C {lab_pin.sym} 620 1430 0 0 {name=l55 lab=vss}
@@ -132,7 +134,7 @@ C {lab_pin.sym} 580 1800 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 620 1830 0 0 {name=l71 lab=stack_n_mid}
 C {lab_pin.sym} 620 1800 0 0 {name=l72 lab=vss}
 T {M16 density at 24 uA} 630 1845 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=M15 l=0.6u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=M15 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l73 lab=stack_n_mid}
 C {lab_pin.sym} 780 1800 0 0 {name=l74 lab=stack_n_mid}
 C {lab_pin.sym} 820 1830 0 0 {name=l75 lab=vss}
@@ -150,7 +152,7 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1220 1830 0 0 {name=l83 lab=trim_n}
 C {lab_pin.sym} 1220 1800 0 0 {name=l84 lab=vdd}
 T {floating PMOS, 40 uA} 1230 1845 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=M18 l=0.5u w=29u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=M18 l=0.5u w=14.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1380 1800 0 0 {name=l86 lab=stack_p_mid}
 C {lab_pin.sym} 1420 1830 0 0 {name=l87 lab=stack_p_mid}
@@ -162,41 +164,37 @@ C {lab_pin.sym} -20 2000 0 0 {name=l90 lab=vbp}
 C {lab_pin.sym} 20 2030 0 0 {name=l91 lab=vbp}
 C {lab_pin.sym} 20 2000 0 0 {name=l92 lab=vdd}
 T {M17 density at 24 uA} 30 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=M20 l=0.6u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=M20 l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1970 0 0 {name=l93 lab=vbp}
 C {lab_pin.sym} 180 2000 0 0 {name=l94 lab=stack_n_mid}
 C {lab_pin.sym} 220 2030 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 220 2000 0 0 {name=l96 lab=vss}
 T {20 uA sink} 230 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=M21 l=1.2u w=125u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=M21 l=1.2u w=68u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 0 {name=l97 lab=trim_n}
 C {lab_pin.sym} 380 2000 0 0 {name=l98 lab=stack_n_mid}
 C {lab_pin.sym} 420 2030 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 420 2000 0 0 {name=l100 lab=vss}
 T {floating sink, width set for zero systematic offset} 430 2045 0 0 0.15 0.15 {}
-T {Miller branch, opened in calibration} -60 2270 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R1 w=1.0e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2370 0 0 {name=l101 lab=out}
-C {lab_pin.sym} 0 2430 0 0 {name=l102 lab=miller_r}
-T {nulling resistor} 30 2445 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 2370 0 0 {name=l103 lab=miller_r}
+T {Miller branches, opened in calibration} -60 2270 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C1 model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2370 0 0 {name=l103 lab=out}
 C {lab_pin.sym} 200 2430 0 0 {name=l104 lab=miller_c}
-T {1 pF Miller capacitor on the NMOS gate} 230 2445 0 0 0.15 0.15 {}
+T {4 pF, returned into the cascode source} 230 2445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=M22 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l105 lab=miller_c}
 C {lab_pin.sym} 380 2400 0 0 {name=l106 lab=calb}
-C {lab_pin.sym} 420 2430 0 0 {name=l107 lab=trim_n}
+C {lab_pin.sym} 420 2430 0 0 {name=l107 lab=mirror_low_n}
 C {lab_pin.sym} 420 2400 0 0 {name=l108 lab=vss}
-T {about 100 ohm at the gate level} 430 2445 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 2400 0 0 {name=R3 w=1.0e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 100 ohm near vss} 430 2445 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 2400 0 0 {name=R3 w=1.0e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2370 0 0 {name=l109 lab=out}
 C {lab_pin.sym} 600 2430 0 0 {name=l110 lab=miller_pr}
-T {nulling resistor} 630 2445 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 2400 0 0 {name=C6 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {nulling resistor, zero near the sourcing crossover} 630 2445 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2400 0 0 {name=C6 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 2370 0 0 {name=l111 lab=miller_pr}
 C {lab_pin.sym} 800 2430 0 0 {name=l112 lab=miller_pc}
-T {1 pF on the PMOS gate keeps that path compensated when M7 carries the current} 830 2445 0 0 0.15 0.15 {}
+T {0.7 pF on the PMOS gate keeps that path compensated when M7 carries the current} 830 2445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2400 0 0 {name=M26 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2370 0 0 {name=l113 lab=miller_pc}
 C {lab_pin.sym} 980 2400 0 0 {name=l114 lab=calb}
@@ -233,16 +231,46 @@ C {lab_pin.sym} 180 3200 0 0 {name=l132 lab=azb}
 C {lab_pin.sym} 220 3230 0 0 {name=l133 lab=trim_n}
 C {lab_pin.sym} 220 3200 0 0 {name=l134 lab=vss}
 T {half-size dummy cancels injection} 230 3245 0 0 0.15 0.15 {}
-T {wire load estimate} -60 3470 0 0 0.4 0.4 {}
-C {capa.sym} 0 3600 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 3570 0 0 {name=l135 lab=trim_n}
-C {lab_pin.sym} 0 3630 0 0 {name=l136 lab=vss}
-T {wire load estimate} 30 3645 0 0 0.15 0.15 {}
-C {capa.sym} 200 3600 0 0 {name=C3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 3570 0 0 {name=l137 lab=gate_p}
-C {lab_pin.sym} 200 3630 0 0 {name=l138 lab=vss}
-T {wire load estimate} 230 3645 0 0 0.15 0.15 {}
-C {capa.sym} 400 3600 0 0 {name=C4 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 3570 0 0 {name=l139 lab=out}
-C {lab_pin.sym} 400 3630 0 0 {name=l140 lab=vss}
-T {wire load estimate} 430 3645 0 0 0.15 0.15 {}
+T {tracking bias, boost switches the extra mirror fingers in} -60 3870 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4000 0 0 {name=M32 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3970 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} -20 4000 0 0 {name=l142 lab=tail_boost}
+C {lab_pin.sym} 20 4030 0 0 {name=l143 lab=tail}
+C {lab_pin.sym} 20 4000 0 0 {name=l144 lab=vdd}
+T {16 fingers like M2 for a 3x tail, as the DAC cells step} 30 4045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 4000 0 0 {name=M33 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3970 0 0 {name=l145 lab=ib}
+C {lab_pin.sym} 180 4000 0 0 {name=l146 lab=boostb}
+C {lab_pin.sym} 220 4030 0 0 {name=l147 lab=tail_boost}
+C {lab_pin.sym} 220 4000 0 0 {name=l148 lab=vdd}
+T {joins the gate to the tail diode} 230 4045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 4000 0 0 {name=M34 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3970 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 380 4000 0 0 {name=l150 lab=boost}
+C {lab_pin.sym} 420 4030 0 0 {name=l151 lab=tail_boost}
+C {lab_pin.sym} 420 4000 0 0 {name=l152 lab=vdd}
+T {holds the fingers off at quiescent bias} 430 4045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 4000 0 0 {name=M35 l=1u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3970 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 580 4000 0 0 {name=l154 lab=ab_boost}
+C {lab_pin.sym} 620 4030 0 0 {name=l155 lab=gate_p}
+C {lab_pin.sym} 620 4000 0 0 {name=l156 lab=vdd}
+T {floating source, width set for zero offset at tracking bias} 630 4045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 4000 0 0 {name=M36 l=1u w=9.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3970 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} 780 4000 0 0 {name=l158 lab=ab_boost}
+C {lab_pin.sym} 820 4030 0 0 {name=l159 lab=vbn}
+C {lab_pin.sym} 820 4000 0 0 {name=l160 lab=vdd}
+T {stack, 3x class-AB reference at tracking bias} 830 4045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 4000 0 0 {name=M37 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3970 0 0 {name=l161 lab=ib_ab}
+C {lab_pin.sym} 980 4000 0 0 {name=l162 lab=boostb}
+C {lab_pin.sym} 1020 4030 0 0 {name=l163 lab=ab_boost}
+C {lab_pin.sym} 1020 4000 0 0 {name=l164 lab=vdd}
+T {joins the gate to the class-AB diode} 1030 4045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4000 0 0 {name=M38 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3970 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 1180 4000 0 0 {name=l166 lab=boost}
+C {lab_pin.sym} 1220 4030 0 0 {name=l167 lab=ab_boost}
+C {lab_pin.sym} 1220 4000 0 0 {name=l168 lab=vdd}
+T {holds the fingers off at quiescent bias} 1230 4045 0 0 0.15 0.15 {}

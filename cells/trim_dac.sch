@@ -21,13 +21,15 @@ C {ipin.sym} 1300 -200 0 0 {name=p14 lab=code4b}
 C {ipin.sym} 1400 -200 0 0 {name=p15 lab=code5b}
 C {iopin.sym} 1500 -200 0 0 {name=p16 lab=trim_p}
 C {iopin.sym} 1600 -200 0 0 {name=p17 lab=trim_n}
+C {ipin.sym} 1700 -200 0 0 {name=p18 lab=boost}
+C {ipin.sym} 1800 -200 0 0 {name=p19 lab=boostb}
 T {reference} -60 70 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M1 l=4u w=9u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M1 l=4u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vdd}
-T {9 unit fingers at 10 uA set the LSB current} 30 245 0 0 0.15 0.15 {}
+T {8 unit fingers at 10 uA set the LSB current, for +-20 mV at slow} 30 245 0 0 0.15 0.15 {}
 T {binary cells, a high bit steers its current to trim_p} -60 470 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l5 lab=vdd}
@@ -137,3 +139,52 @@ C {lab_pin.sym} 180 1000 0 0 {name=l74 lab=code5}
 C {lab_pin.sym} 220 1030 0 0 {name=l75 lab=trim_n}
 C {lab_pin.sym} 220 1000 0 0 {name=l76 lab=vdd}
 T {full-swing gate} 230 1045 0 0 0.15 0.15 {}
+T {tracking bias, two more fingers beside each finger as the tail steps 3x} -60 1270 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=M20 l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=l78 lab=cell_boost}
+C {lab_pin.sym} 20 1430 0 0 {name=l79 lab=cell0}
+C {lab_pin.sym} 20 1400 0 0 {name=l80 lab=vdd}
+T {2 unit fingers} 30 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=M21 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 180 1400 0 0 {name=l82 lab=cell_boost}
+C {lab_pin.sym} 220 1430 0 0 {name=l83 lab=cell1}
+C {lab_pin.sym} 220 1400 0 0 {name=l84 lab=vdd}
+T {4 unit fingers} 230 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=M22 l=4u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 380 1400 0 0 {name=l86 lab=cell_boost}
+C {lab_pin.sym} 420 1430 0 0 {name=l87 lab=cell2}
+C {lab_pin.sym} 420 1400 0 0 {name=l88 lab=vdd}
+T {8 unit fingers} 430 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=M23 l=4u w=16u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 580 1400 0 0 {name=l90 lab=cell_boost}
+C {lab_pin.sym} 620 1430 0 0 {name=l91 lab=cell3}
+C {lab_pin.sym} 620 1400 0 0 {name=l92 lab=vdd}
+T {16 unit fingers} 630 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=M24 l=4u w=32u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 780 1400 0 0 {name=l94 lab=cell_boost}
+C {lab_pin.sym} 820 1430 0 0 {name=l95 lab=cell4}
+C {lab_pin.sym} 820 1400 0 0 {name=l96 lab=vdd}
+T {32 unit fingers} 830 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=M25 l=4u w=64u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 980 1400 0 0 {name=l98 lab=cell_boost}
+C {lab_pin.sym} 1020 1430 0 0 {name=l99 lab=cell5}
+C {lab_pin.sym} 1020 1400 0 0 {name=l100 lab=vdd}
+T {64 unit fingers} 1030 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=M26 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l101 lab=ib}
+C {lab_pin.sym} 1180 1400 0 0 {name=l102 lab=boostb}
+C {lab_pin.sym} 1220 1430 0 0 {name=l103 lab=cell_boost}
+C {lab_pin.sym} 1220 1400 0 0 {name=l104 lab=vdd}
+T {joins the gate to the reference} 1230 1445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1400 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1370 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 1380 1400 0 0 {name=l106 lab=boost}
+C {lab_pin.sym} 1420 1430 0 0 {name=l107 lab=cell_boost}
+C {lab_pin.sym} 1420 1400 0 0 {name=l108 lab=vdd}
+T {holds the cells off at quiescent bias} 1430 1445 0 0 0.15 0.15 {}

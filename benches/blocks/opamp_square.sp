@@ -1,8 +1,9 @@
 Op-amp driving the inductor from a square switch node
 
 .param period=25n edge=0.5n start=20n
+.param boost=1 vout=1.5
 .param iload={vset/20 + vset/8k}
-.param vset={1.5*8k/(8k + 50)}
+.param vset={vout*8k/(8k + 50)}
 .param duty={(vset + iload*(1.5 + 1.571))/vdd}
 .param tlow={period - edge - duty*period}
 
@@ -13,8 +14,8 @@ iamp ib vss 10u
 iab ib_ab vss 10u
 idac ib_dac vss 10u
 
-* feed env through 50 ohm for vout at 1.5 V
-venv env_src 0 1.5
+* feed env through 50 ohm for the output level
+venv env_src 0 {vout}
 renv env_src env 50
 
 * hold tracking mode
@@ -23,10 +24,14 @@ vcalb calb 0 {vdd}
 vaz az 0 0
 vazb azb 0 {vdd}
 
+* select the bias level, boost=1 for tracking
+vboost boost 0 {boost*vdd}
+vboostb boostb 0 {(1 - boost)*vdd}
+
 * set the trim to code 32
 vhi hi 0 {vdd}
 vlo lo 0 0
-xdac vdd vss ib_dac lo lo lo lo lo hi hi hi hi hi hi lo trim_p trim_n trim_dac
+xdac vdd vss ib_dac lo lo lo lo lo hi hi hi hi hi hi lo trim_p trim_n boost boostb trim_dac
 
 * hold the replica drains where the sense block holds them
 vrepp rep_p_src 0 1.0
@@ -36,7 +41,7 @@ rrepn rep_n rep_n_src 10
 
 * sense the op-amp current in vamp
 xfb env out inp inn cal calb vdd vss feedback
-xamp vdd vss inp inn amp_out ib ib_ab trim_p trim_n cal calb az azb rep_p rep_n opamp
+xamp vdd vss inp inn amp_out ib ib_ab trim_p trim_n cal calb az azb rep_p rep_n boost boostb opamp
 vamp amp_out out 0
 
 * drive the switch node at the balancing duty cycle

@@ -1,5 +1,7 @@
 Op-amp output swing at 25 mA
 
+.param boost=1
+
 * set the supply and the 10 uA bias sinks
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -17,10 +19,14 @@ vcalb calb 0 {vdd}
 vaz az 0 0
 vazb azb 0 {vdd}
 
+* select the bias level, boost=1 for tracking
+vboost boost 0 {boost*vdd}
+vboostb boostb 0 {(1 - boost)*vdd}
+
 * set the trim to code 32
 vhi hi 0 {vdd}
 vlo lo 0 0
-xdac vdd vss ib_dac lo lo lo lo lo hi hi hi hi hi hi lo trim_p trim_n trim_dac
+xdac vdd vss ib_dac lo lo lo lo lo hi hi hi hi hi hi lo trim_p trim_n boost boostb trim_dac
 
 * hold the replica drains where the sense block holds them
 vrepp rep_p_src 0 1.0
@@ -30,7 +36,7 @@ rrepn rep_n rep_n_src 10
 
 * close the loop and load it with 20 ohm to a source
 xfb env out inp inn cal calb vdd vss feedback
-xamp vdd vss inp inn out ib ib_ab trim_p trim_n cal calb az azb rep_p rep_n opamp
+xamp vdd vss inp inn out ib ib_ab trim_p trim_n cal calb az azb rep_p rep_n boost boostb opamp
 cout out 0 5p
 rload out load_src 20
 vload load_src 0 0.7

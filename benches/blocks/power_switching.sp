@@ -18,9 +18,14 @@ ven ensrc 0 pulse(0 {vdig} 20n 1n 1n 1u 2u)
 ren ensrc enin 1k
 xlev vdd vdig 0 enin en enb level_up
 
-* device under test
-xdt vdd 0 in en gp gn deadtime
-xps vdd 0 gp gn sw power_stage
+* device under test, power switch currents through their own ammeters
+xdt vdd 0 in en sw gp gn deadtime
+vps vdd vdd_ps 0
+vns vss_ps 0 0
+xps vdd_ps vss_ps gp gn sw power_stage
+
+* idle damper, off while en is high
+xdamp vdd 0 en sw vo damper
 
 * inductor into the output stand-in
 vil sw lx 0
@@ -33,7 +38,7 @@ cout vo 0 5p
 .tran 10p 500n 0 20p
 .control
 set num_threads=1
-save v(vsrc) v(vdd) v(in) v(en) v(gp) v(gn) v(sw) i(vsup) i(vil)
+save v(vsrc) v(vdd) v(in) v(en) v(gp) v(gn) v(sw) i(vsup) i(vil) i(vps) i(vns)
 run
 
 * energy over four cycles in steady state
@@ -57,8 +62,35 @@ let switching_pj = loss_pj - cond_pj
 echo cond_pj = $&cond_pj
 echo switching_pj = $&switching_pj
 
-* input edges of one cycle in steady state
+* body diode time per edge, sw below -0.4 V
+* The NMOS channel never drops 0.4 V at 150 mA, so only the body diode takes sw below this level.
 let mid = vdd_v/2
+let in_low = v(in) lt mid
+let below = v(sw) lt -0.4
+let diode_fall = below*in_low
+let diode_rise = below*(1 - in_low)
+meas tran t_diode_fall integ diode_fall from=400n to=500n
+meas tran t_diode_rise integ diode_rise from=400n to=500n
+let diode_ns = t_diode_fall/4*1e9
+let diode_rise_ns = t_diode_rise/4*1e9
+echo diode_ns = $&diode_ns
+echo diode_rise_ns = $&diode_rise_ns
+
+* shoot-through, current that both switches carry at once while both gates are driven
+* Each switch carries under 0.1 mA with 0.4 V of gate drive at every corner, so the gate condition
+* keeps the drain capacitance currents of each edge out of the figure without hiding a channel current.
+let both_on = (v(gn) gt 0.4)*((v(vdd) - v(gp)) gt 0.4)
+let i_min = (i(vps) + i(vns) - abs(i(vps) - i(vns)))/2
+let i_both = both_on*(i_min + abs(i_min))/2
+let p_both = v(vdd)*i_both
+meas tran e_both integ p_both from=400n to=500n
+meas tran i_both_peak max i_both from=400n to=500n
+let shoot_through_pj = e_both/4*1e12
+let shoot_through_peak_ma = i_both_peak*1e3
+echo shoot_through_pj = $&shoot_through_pj
+echo shoot_through_peak_ma = $&shoot_through_peak_ma
+
+* input edges of one cycle in steady state
 meas tran t_in_rise when v(in)=mid rise=1 td=400n
 meas tran t_in_fall when v(in)=mid fall=1 td=t_in_rise
 

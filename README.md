@@ -71,9 +71,9 @@ Other targets:
 | vdig | supply | 1.2 V core supply of the calibration logic |
 | iref | input | 10 uA bias reference, sourced into the pin |
 | clk | input | 4 MHz calibration clock at vdig level |
-| rst_n | input | low holds the logic in reset, its rising edge starts calibration |
-| en_sw | input | allows the switcher once calibration is done |
-| env | input | envelope, half the wanted output (0.35 to 1.1 V) |
+| rst_n | input | low holds the logic in reset for at least two clock cycles, its rising edge starts calibration |
+| en_sw | input | allows the switcher and selects the tracking bias; a rise after calibration starts a second search at that bias |
+| env | input | envelope, the wanted output (0.7 to 2.2 V) |
 | vout | output | PA supply, 0.7 to 2.2 V, with 5 pF on chip |
 | sw | output | switch node to the external inductor |
 | done | output | calibration finished |
