@@ -51,7 +51,8 @@ sim: logic
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$run/; \
 	for f in $(BUILD)/netlist/*.spice; do \
 	  cell=$$(basename $$f .spice); extracted=build/extracted/$$cell.spice; \
-	  if [ -f benches/$(BENCH).sp ] && [ $$extracted -nt $$f ]; then echo "extracted $$cell" >&2; cat $$extracted; \
+	  if [ -f benches/$(BENCH).sp ] && [ $$extracted -nt cells/$$cell.sch ] && [ $$extracted -nt scripts/opamp_layout.tcl ]; then \
+	    echo "extracted $$cell" >&2; cat $$extracted; \
 	  else cat $$f; fi; echo; \
 	done > $$run/cells.spice; \
 	deck=$$(ls benches/$(BENCH).sp benches/blocks/$(BENCH).sp 2>/dev/null | head -1); \
