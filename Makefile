@@ -50,7 +50,7 @@ sim: logic
 	  -e 's|@SEED@|$(if $(SEED),$(SEED),1)|' benches/corners/$(CORNER).spice > $$run/corner.spice; \
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$run/; \
 	for f in $(BUILD)/netlist/*.spice; do \
-	  cell=$$(basename $$f .spice); extracted=build/extracted/$$cell.spice; \
+	  cell=$$(basename $$f .spice); extracted=build/merged/$$cell.spice; \
 	  if [ -f benches/$(BENCH).sp ] && [ $$extracted -nt cells/$$cell.sch ] && [ $$extracted -nt scripts/opamp_layout.tcl ]; then \
 	    echo "extracted $$cell" >&2; cat $$extracted; \
 	  else cat $$f; fi; echo; \
@@ -98,11 +98,16 @@ opamp-layout: netlist
 	done
 
 # Check the drawn cells against their schematics and extract them, capacitance only
+# The fingers of each extracted transistor are merged, for a tenfold faster simulation.
 opamp-pex: opamp-layout
 	signoff extract signoff/opamp_core.toml $(DRAWN_CELLS)
+	@mkdir -p build/merged
+	@for cell in $(DRAWN_CELLS); do \
+	  tclsh scripts/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # Project tests, then sign-off of every configuration
-test: all flow opamp-layout
+test: all flow opamp-pex
 	tclsh tests/run.tcl
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
