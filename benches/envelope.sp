@@ -36,7 +36,7 @@ rload vout 0 {rload}
 .tran 0.2n 11.5u 0 10n
 .save v(vdd) v(bat) i(vbat) v(digs) i(vdigs) v(vout) v(env) v(envs) i(venv) i(lbuck) v(sw) v(done)
 + v(rst_n) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.code0) v(xdut.code1) v(xdut.code2)
-+ v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.xcore.inp) v(xdut.xcore.inn)
++ v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.cmp)
 
 .control
 set num_threads=1

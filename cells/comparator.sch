@@ -104,12 +104,30 @@ C {lab_pin.sym} 220 670 0 0 {name=l200 lab=hsb}
 C {lab_pin.sym} 220 730 0 0 {name=l201 lab=hs}
 C {lab_pin.sym} 180 700 0 0 {name=l202 lab=hyst_en}
 C {lab_pin.sym} 220 700 0 0 {name=l203 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=M14 l=1u w=23.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=M14 l=1u w=22.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l61 lab=hs}
 C {lab_pin.sym} 420 930 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 380 900 0 0 {name=l63 lab=nb}
 C {lab_pin.sym} 420 900 0 0 {name=l64 lab=vss}
-T {29.5 uA, ih over gm1 gives 60 mV} 460 920 0 0 0.15 0.15 {}
+T {28 uA, with M35 ih over gm1 gives 60 mV} 460 920 0 0 0.15 0.15 {}
+T {residual hysteresis, always on} -60 1070 0 0 0.3 0.3 {}
+T {With hyst_en low the output still regenerates on a few mV, so it never rests halfway while az balances the op-amp.} -60 1110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=M33 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 0 {name=l204 lab=hsa}
+C {lab_pin.sym} 220 1230 0 0 {name=l205 lab=hr}
+C {lab_pin.sym} 180 1200 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 220 1200 0 0 {name=l207 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=M34 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l208 lab=hsb}
+C {lab_pin.sym} 420 1230 0 0 {name=l209 lab=hr}
+C {lab_pin.sym} 380 1200 0 0 {name=l210 lab=vdd}
+C {lab_pin.sym} 420 1200 0 0 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=M35 l=1u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l212 lab=hr}
+C {lab_pin.sym} 420 1430 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 380 1400 0 0 {name=l214 lab=nb}
+C {lab_pin.sym} 420 1400 0 0 {name=l215 lab=vss}
+T {1.5 uA, about 3 mV} 460 1420 0 0 0.15 0.15 {}
 T {gain stage} 980 -450 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -350 0 0 {name=M15 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -380 0 0 {name=l65 lab=vdd}

@@ -103,6 +103,7 @@ expect envelope $figures vgd_n_peak_v 3.2 0.01
 expect envelope $figures dc_error_mv 12.0 0.05
 expect envelope $figures offset_tracking_mv 0.8 0.01
 expect envelope $figures diode_ns 1.0 0.05
+expect envelope $figures diode_rise_ns 0.56 0.05
 expect envelope $figures sw_min_v -1.2 0.01
 
 puts "envelope figures with the output error and the offset reversed"
@@ -118,6 +119,7 @@ lassign [run_case envelope_diode envelope_figures.sp {
     {pulse(0 -1.2 13n 0.3n 0.3n 0.6n 25n)} {pulse(0 -1.2 13n 0.3n 0.3n 1.6n 25n)}
 }] status figures
 expect envelope_diode $figures diode_ns 2.0 0.05
+expect envelope_diode $figures diode_rise_ns 0.56 0.05
 
 puts "envelope figures with a switch node that never switches"
 set result [run_case envelope_still envelope_figures.sp {

@@ -1,5 +1,5 @@
 comparator thresholds and delay
-.param cm=0.9 hyst=1 thhi=0.06 thlo=-0.06 mid=0 od=0.02 small=0.001
+.param cm=0.9 hyst=1 thhi=0.06 thlo=-0.06 low=-0.001 high=0.001 od=0.02
 
 * supply and bias
 vsup vdd 0 {vdd}
@@ -10,8 +10,8 @@ ibias ib 0 10u
 vtri tri 0 pwl(0 -0.15 {slope} 0.15 {2*slope} -0.15)
 vstep step 0 pwl(0 -0.15 200n -0.15 300n {thhi-od} 500n {thhi-od} 500.2n {thhi+od}
 + 700n {thhi+od} 800n 0.15 850n 0.15 950n {thlo+od} 1100n {thlo+od} 1100.2n {thlo-od} 1300n {thlo-od})
-vsmall small 0 pwl(0 {mid-0.05} 100n {mid-small} 300n {mid-small} 300.2n {mid+small} 550n {mid+small}
-+ 550.2n {mid-small} 800n {mid-small})
+vsmall small 0 pwl(0 {low-0.05} 100n {low} 300n {low} 300.2n {high} 550n {high}
++ 550.2n {low} 800n {low})
 bsel diff 0 v=v(tri)*(1-v(sel1)-v(sel2))+v(step)*v(sel1)+v(small)*v(sel2)
 vsel1 sel1 0 0
 vsel2 sel2 0 0
@@ -78,8 +78,11 @@ let trip = 0.5*(th0_rise+th0_fall)
 let trip_nohyst_mv = 1000*trip
 print trip_nohyst_mv
 
-* resolve 1 mV either side of it
-alterparam mid = $&trip
+* resolve 1 mV beyond each threshold
+let low_v = th0_fall - 0.001
+let high_v = th0_rise + 0.001
+alterparam low = $&low_v
+alterparam high = $&high_v
 reset
 alter vsel2 dc=1
 tran 0.05n 800n

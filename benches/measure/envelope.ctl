@@ -78,8 +78,9 @@ let rises = (next gt now) * inside
 let switching_mhz = mean(rises) * length(rises) / 2u / 1e6
 print switching_mhz
 
-* Time the body diode per falling edge, while sw is below -0.4 V
+* Time the body diode on each kind of edge, while sw is below -0.4 V
 * The NMOS channel at the peak inductor current stays above -0.4 V, the body diode never does.
+* The comparator's command tells the edges apart: low in a falling edge's dead time, high in a rising one's.
 * Each step between two points counts in full below the level, or up to the crossing found by
 * linear interpolation, so the time does not depend on the simulator's step.
 let level = -0.4
@@ -93,14 +94,16 @@ let same = v1 eq v0
 let share = (level - v0) / (v1 - v0 + same)
 let step_in = (t0 ge 9.5u) * (t1 le 11.5u)
 let below_s = step_in * (t1 - t0) * (b0 * b1 + b0 * (1 - b1) * share + (1 - b0) * b1 * (1 - share))
+let command = v(xdut.xcore.cmp)[0,points - 2] gt vmid
 meas tran sw_min min v(sw) from=9.5u to=11.5u
 let falls = mean(rises) * length(rises)
 if falls < 1
   echo "error: the switch node never switched"
   quit 1
 end
-let diode_ns = mean(below_s) * length(below_s) / falls * 1e9
+let diode_ns = mean(below_s * (1 - command)) * length(below_s) / falls * 1e9
+let diode_rise_ns = mean(below_s * command) * length(below_s) / falls * 1e9
 let sw_min_v = sw_min
-print diode_ns sw_min_v
+print diode_ns diode_rise_ns sw_min_v
 .endc
 .end

@@ -26,25 +26,30 @@ rload vout 0 20
 ifeed 0 lx 50m
 lbuck lx 0 1u
 
-* Switch node at 40 MHz, 1 ns below -0.4 V after each fall, down to -1.2 V
+* Switch node at 40 MHz, 1 ns below -0.4 V after each fall down to -1.2 V, 0.56 ns before each rise
 vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)
 vswb swb 0 pulse(0 -1.2 13n 0.3n 0.3n 0.6n 25n)
-bsw sw 0 v=v(swa)+v(swb)
+vswc swc 0 pulse(0 -1.0 23.6n 0.3n 0.3n 0.2n 25n)
+bsw sw 0 v=v(swa)+v(swb)+v(swc)
+
+* Comparator command, high from just before each rise to after the fall
+vcmp cmp_level 0 pulse(0 3.3 23n 0.1n 0.1n 12.8n 25n)
 
 * Logic and gate probes
-xdut gp_level gn_level dut
+xdut gp_level gn_level cmp_level dut
 vgp gp_level 0 0.2
 vgn gn_level 0 2.0
-.subckt dut gp_in gn_in
+.subckt dut gp_in gn_in cmp_in
 vc0 code0 0 1.2
 vc1 code1 0 0
 vc2 code2 0 1.2
 vc3 code3 0 1.2
 vc4 code4 0 0
 vc5 code5 0 1.2
-xcore gp_in gn_in core
+xcore gp_in gn_in cmp_in core
 .ends
-.subckt core gp_in gn_in
+.subckt core gp_in gn_in cmp_in
+vcmp cmp cmp_in 0
 vgp gp gp_in 0
 vgn gn gn_in 0
 vinn inn 0 0.75
