@@ -18,6 +18,8 @@ Every line below was run at the fast corner (ff, 3.6 V, 85 C) with `opamp_square
 | 3.5x, 3x | half width | 4 pF into mirror_low_n, PMOS gate as above | 32.1 | 25, 24 | 65 | 5.67 |
 | 3x, 3x (chosen) | half width | as above | 33.6 | 27, 26 | 64 | 5.12 |
 
+In the whole circuit the chosen line gave 68.1% efficiency and 25.0 mV rms of tracking error in the envelope bench at typ (`make sim BENCH=envelope CORNER=typ`, op-amp and trim DAC extracted, fingers unmerged). The other lines were run in the block benches only.
+
 The chosen line costs 3.21 mA more than the quiescent bias at the fast corner (11.6 mW at 3.6 V), 3.04 mA at typical (10.0 mW) and 2.83 mA at slow (8.5 mW). The 3.5x and 3x line met the ripple with more room but adds 13.5 mW at the fast corner, above the 12 mW that the efficiency budget leaves for the tracking bias.
 
 ## Chosen sizes at each corner
