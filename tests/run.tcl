@@ -171,6 +171,7 @@ set result [run_case offset_short offset_figures.sp {
 expect_failure offset_short $result {offset_mv offset_untrimmed_mv trim_code}
 
 source [file join $root tests fingers.tcl]
+source [file join $root tests crossings.tcl]
 source [file join $root tests flow_figures.tcl]
 
 puts "$passed passed, $failed failed"
