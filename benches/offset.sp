@@ -30,6 +30,9 @@ rbuck lx vout 1.571
 .include $ROOT/spice/cavity_tracker_core.spice
 .include $ROOT/spice/cavity_tracker.spice
 
+* Tighter step control for the search's slow crossings of the comparator's trip point
+.option reltol=1e-4
+
 .tran 1n 9u 0 5n
 .save v(xdut.xcore.inp) v(xdut.xcore.inn) v(done) v(rst_n) v(digs) v(xdut.code0) v(xdut.code1)
 + v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)

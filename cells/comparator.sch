@@ -233,3 +233,32 @@ C {capa.sym} 2000 500 0 0 {name=C5 m=1 value=3f footprint=1206 device="ceramic c
 C {lab_pin.sym} 2000 470 0 0 {name=l133 lab=out2}
 C {lab_pin.sym} 2000 530 0 0 {name=l134 lab=vss}
 T {wire load estimate} 2020 520 0 0 0.15 0.15 {}
+T {wire load estimates on the steering and output nets} -60 1570 0 0 0.3 0.3 {}
+T {Without them a slow crossing of the trip point stalled the simulator on these nearly bare nets.} -60 1610 0 0 0.15 0.15 {}
+C {capa.sym} 0 1700 0 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1670 0 0 {name=l300 lab=hsa}
+C {lab_pin.sym} 0 1730 0 0 {name=l301 lab=vss}
+C {capa.sym} 200 1700 0 0 {name=C7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1670 0 0 {name=l302 lab=hsb}
+C {lab_pin.sym} 200 1730 0 0 {name=l303 lab=vss}
+C {capa.sym} 400 1700 0 0 {name=C8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 1670 0 0 {name=l304 lab=hs}
+C {lab_pin.sym} 400 1730 0 0 {name=l305 lab=vss}
+C {capa.sym} 600 1700 0 0 {name=C9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1670 0 0 {name=l306 lab=hr}
+C {lab_pin.sym} 600 1730 0 0 {name=l307 lab=vss}
+C {capa.sym} 800 1700 0 0 {name=C10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1670 0 0 {name=l308 lab=out}
+C {lab_pin.sym} 800 1730 0 0 {name=l309 lab=vss}
+C {capa.sym} 1000 1700 0 0 {name=C11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 1670 0 0 {name=l310 lab=outb}
+C {lab_pin.sym} 1000 1730 0 0 {name=l311 lab=vss}
+C {capa.sym} 1200 1700 0 0 {name=C12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1670 0 0 {name=l312 lab=t1}
+C {lab_pin.sym} 1200 1730 0 0 {name=l313 lab=vss}
+C {capa.sym} 1400 1700 0 0 {name=C13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 1670 0 0 {name=l314 lab=t2}
+C {lab_pin.sym} 1400 1730 0 0 {name=l315 lab=vss}
+C {capa.sym} 1600 1700 0 0 {name=C14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 1670 0 0 {name=l316 lab=t3}
+C {lab_pin.sym} 1600 1730 0 0 {name=l317 lab=vss}
