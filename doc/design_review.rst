@@ -71,22 +71,22 @@ The first circuit worked at every corner but missed the tracking row, and its lo
      - Switcher disabled, no PA load, vout 1.5 V. The idle inductor resonates with about 5 pF on sw near 70 MHz, and just below that the op-amp sees a large capacitor. The first circuit gave 27.6 deg at typ, 26.2 at slow and 22.0 at ss with bcs passives, which the loop bench's 10 ohm had hidden.
      - breaks phase margin
      - The damper, a transmission gate with about 450 ohm in series, joins sw to vout while the switcher is disabled. The loop bench adds the disabled cases at quiescent bias, unloaded and at 10 ohm, and the quiescent bench fits the inductor.
-     - loop bench (phase_margin_deg, six disabled cases with the 27 others). On the schematic the disabled cases gave at least 75.2 deg at fast, 76.6 at typ and 76.4 at slow; with the extracted op-amp every case at fast gave at least 66.3 deg (`signoff sim ... loop --corner fast`).
+     - loop bench (phase_margin_deg, six disabled cases with the 27 others). On the schematic the disabled cases gave at least 75.2 deg at fast, 76.6 at typ and 76.4 at slow. In the sign-off run of the clean-clone CI, op-amp extracted, the worst of all 33 cases was 66.9 deg at typ, 67.7 at slow and 66.1 at fast.
    * - 10
      - Slow transistors with bcs passives have the smallest Miller capacitor with the slowest mirror poles. The first circuit gave 59.3 deg there at 10 ohm and 22.0 deg unloaded.
      - risk to phase margin
      - ss with bcs and ff with wcs join the crossings that are run before the corners close, on every block's shortest bench.
-     - `make crossings`, recorded in the block bench record over corners and crossings (doc/crossings.md), loop bench included.
+     - `make crossings`, recorded in doc/crossings.md with the loop bench included. The smallest phase margin there was 58.8 deg at ss with bcs passives (switcher disabled, unloaded, vout 2.0 V), and no figure missed its bound.
    * - 11
      - ff, 3.6 V, 85 C. A bias step alone (class AB three times, tail one and a half times) leaves the output impedance near 44 to 53 nH and the ripple near 51 to 55 mV, because gm2 grows slowly with current at +-10 mA and beyond.
      - breaks tracking
      - The tracking bias triples the class-AB current and the tail, the output devices are halved, and the NMOS gate's Miller current returns into the output-side cascode's source, so the output impedance no longer follows the Miller capacitor.
-     - opamp_square at fast gave 33.6 mV rms against the 35 mV target (schematic); the envelope bench gave 25.0 mV of tracking error at typ with the op-amp extracted.
+     - opamp_square at fast gave 33.6 mV rms against the 35 mV target (schematic). In the sign-off run the envelope bench gave 25.1, 21.3 and 30.2 mV of tracking error at typ, slow and fast with the op-amp extracted, and at most 30.7 mV over every envelope run.
    * - 12
      - An 8 mV offset trimmed at one bias leaves about 1.8 mV at the other, and a rise of en_sw after done would run the switcher on a code found at the other bias.
      - breaks the trim range, risks offset
      - The DAC cells step with the tail, and cal_sar registers en_sw as boost, changes it only between searches, searches at the bias that tracking uses, and searches again before it raises sw_en when en_sw rises after done.
-     - logic bench (301 cases, 0 failures, 0 unknown outputs, with en_sw high from reset, rising after done, falling while tracking and toggling during a search); the envelope bench's offset_tracking_mv gave 0.35 mV at typ.
+     - logic bench (301 cases, 0 failures, 0 unknown outputs, with en_sw high from reset, rising after done, falling while tracking and toggling during a search); the envelope bench's offset_tracking_mv gave 0.08 to 1.15 mV over the nominal and mismatch runs of the sign-off run.
    * - 13
      - ff, 3.6 V, vout 0.7 V. The op-amp current must ramp at up to 2.9 mA/ns, so the output gates must move at 70 to 140 V/us, and a slewing first stage falls about 13 mA behind the inductor.
      - risk to tracking
@@ -96,4 +96,4 @@ The first circuit worked at every corner but missed the tracking row, and its lo
      - sw falls at about 19 V/ns with 100 mA into 5 pF, faster than any sense of sw can turn the NMOS on, so the body diode conducts on every falling edge near -1.4 V.
      - minor, wrong overstress figure
      - The NMOS turn-on follows the PMOS gate's threshold crossing after a short delay, with a sense of sw as a backstop.
-     - power_loaded gave 0.32, 0.35 and 0.33 ns of diode conduction per falling edge at typ, slow and fast (0.89 to 0.96 ns before); the envelope bench prints diode_ns and diode_rise_ns.
+     - power_loaded gave 0.32, 0.35 and 0.33 ns of diode conduction per falling edge at typ, slow and fast (0.89 to 0.96 ns before); in the sign-off run the envelope bench gave 0.23 to 0.38 ns per falling edge (diode_ns) and 0.90 to 1.14 ns per rising edge (diode_rise_ns).

@@ -2,12 +2,12 @@
 
 cavity-tracker is a hybrid envelope-tracking supply modulator for the cellular power amplifier of a wearable's radio. It is built on IHP SG13G2 with sg13_hv devices, runs from a 3.0 to 3.6 V battery rail between -20 and 85 C, and supplies the PA's drain so that it follows the RF envelope.
 
-A two-stage Miller op-amp with a class-AB output sets the output voltage and supplies the fast current. A 1/100 replica of its output stage senses that current, and a hysteretic comparator, a dead-time buffer and a PMOS/NMOS power stage turn it into a switched current through an external 1 uH inductor, with no clock. The switching path carries most of the load power, so the op-amp only handles the ripple. At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC, with the op-amp's inputs shorted and the switcher off.
+A two-stage Miller op-amp with a class-AB output sets the output voltage and supplies the fast current. A 1/100 replica of its output stage senses that current, and a hysteretic comparator, a dead-time buffer and a PMOS/NMOS power stage turn it into a switched current through an external 1 uH inductor, with no clock. The switching path carries most of the load power, so the op-amp only handles the ripple. The op-amp has two bias levels: a quiescent bias while the switcher is disabled, and a tracking bias with three times the tail, class-AB and trim DAC currents while it runs, which halves the op-amp's output impedance and so the ripple. At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC, with the op-amp's inputs shorted and the switcher off, at the bias that tracking will use. While the switcher is disabled a damper of about 450 ohm joins sw to vout, so the idle inductor cannot ring with the switch node.
 
 ```
             env ──► feedback ──► opamp (2-stage Miller, class AB) ─────────────┬──► vout ── 5 pF MIM, PA (R_L)
-                    (halves both)  │ ▲                                         │
-                                   │ └── trim_dac ◄── level_up ◄── cal_sar      │
+                    (halves both)  │ ▲   ▲ boost                               │
+                                   │ └── trim_dac ◄── level_up ◄── cal_sar      │ damper (switcher disabled)
                                    │ replica 1/100                  (vdig)     │ 1 uH + 1.571 ohm (off chip)
                                    ▼                                  ▲        │
                                  sense ──► comparator ──► deadtime ──► power_stage ──► sw
@@ -17,39 +17,46 @@ A two-stage Miller op-amp with a class-AB output sets the output voltage and sup
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, with junction areas and estimated wire loads, and no layout extracted). They come from one `signoff run signoff/cavity_tracker.toml` of this revision on an 8-core machine, the same run that `make test` makes, and rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C). Mismatch runs use fixed seeds.
+The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run of this revision that `.ci/run` made in a clean clone on an 8-core machine (`signoff run signoff/cavity_tracker.toml`, with `signoff/opamp_core.toml` for the drawn cells). Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
 
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| Efficiency, 1 MHz envelope into 20 ohm (%) | at least 55 | 69.1 | 71.3 | 66.9 | met |
-| RMS tracking error (mV) | at most 50 | 66.7 | 57.3 | 78.4 | not met |
-| Offset after calibration, 8 mismatch samples (mV) | at most 1.5 | 0.30 | 0.39 | 0.68 | not met, one fast sample stops early |
-| Offset before trim, 8 mismatch samples (mV) | printed | 1.77 | 2.04 | 1.96 | stretch |
-| Calibration time (4 MHz cycles) | at most 64 | 26 | 26 | 26 | met |
-| Input noise at 1 MHz (nV/rtHz, .noise estimate) | at most 25 | 9.8 | 9.2 | 10.5 | met |
-| Phase margin, worst of 27 cases (deg) | at least 50 | 61.2 | 59.6 | 63.5 | met |
-| Quiescent current (mA) | at most 3 | 2.42 | | | met |
-| Switcher share of load power, nominal (%) | at least 50 | 95.4 | 94.7 | 95.6 | met |
-| Efficiency into 10 ohm (%) | at least 50 | 66.7 | stopped | 66.1 | stretch |
-| Tracking error, 2 MHz envelope (mV) | at most 50 | 67.1 | 57.5 | 79.0 | stretch |
-| Calibration logic bench cases, failures, unknown outputs | 200, 0, 0 | 261, 0, 0 | | | met |
-| Logic routing violations, slack slow and fast (ns) | 0, 0, 0 | 0, 0.923, 0.099 | | | met |
+| Row | Limit | typ | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| Efficiency, 1 MHz envelope into 20 ohm (%) | at least 55 | 68.0 | 70.0 | 65.9 | extracted op-amp | met |
+| RMS tracking error (mV) | at most 50 | 25.1 | 21.3 | 30.2 | extracted op-amp | met |
+| Offset after calibration, worst of 8 mismatch samples (mV) | at most 1.5 | 0.95 | 0.82 | 0.65 | extracted op-amp | met |
+| Offset before trim, worst of 8 mismatch samples (mV) | printed | 5.78 | 5.41 | 6.50 | extracted op-amp | printed |
+| Calibration time (4 MHz cycles) | at most 64 | 26 | 26 | 26 | extracted op-amp | met |
+| Input noise at 1 MHz, worse bias level (nV/rtHz, .noise estimate) | at most 25 | 9.8 | 9.2 | 10.5 | extracted op-amp | met |
+| Phase margin, worst of 33 cases (deg) | at least 50 | 66.9 | 67.7 | 66.1 | extracted op-amp | met |
+| Quiescent current (mA) | at most 3 | 2.28 | | | extracted op-amp | met |
+| Switcher share of load power, nominal and worst of 2 mismatch samples (%) | at least 50 | 96.3, 96.0 | 95.4, 95.1 | 96.9, 96.3 | extracted op-amp | met |
+| Efficiency into 10 ohm (%) | at least 50 | 65.8 | 65.2 | 65.4 | extracted op-amp | stretch, met |
+| Tracking error, 2 MHz envelope (mV) | at most 50 | 25.4 | 21.5 | 30.4 | extracted op-amp | stretch, met |
+| Trim range at the op-amp input, smaller side and bias level (mV) | at least 20 | 23.2 | 21.4 | 25.5 | drawn op-amp and trim DAC alone | met |
+| Calibration logic bench cases, failures, unknown outputs | 200, 0, 0 | 301, 0, 0 | | | Icarus | met |
+| Logic routing violations, slack slow and fast (ns) | 0, 0, 0 | 0, 0.853, 0.065 | | | OpenROAD | met |
+| Op-amp and trim DAC DRC errors, LVS | 0, match | 0, match | | | Magic, netgen, KLayout | met |
+| Agreement of the averaged model (points) | at most 3 | | | | | not built |
 
-The offset rows give the worst sample at each corner. The switching frequency is 23.5 to 25.5 MHz over the corners, the trim code lands at 31 or 32 in the nominal envelope runs, and calibration ends after 26 clock cycles. One slow-corner envelope run took 13.6 minutes of one core, against the 3-minute budget of the plan.
+The offset rows give the worst sample at each corner. The switching frequency is 26 to 28.5 MHz in the 20 ohm runs and 18.5 to 23.5 MHz into 10 ohm, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. Over the 0.5 us before the sine, at tracking bias, the mean of vout - env is -1.6 to +4.9 mV and the trimmed offset 0.08 to 1.15 mV over the nominal and mismatch envelope runs. The body diode conducts for 0.23 to 0.38 ns per falling edge and 0.90 to 1.14 ns per rising edge. The tracking error is at most 30.7 mV at any corner, against a design target of 40 mV.
 
-The power devices' gates are overstressed. In each dead time the NMOS body diode pulls sw down to about -1.3 V while the PMOS gate sits at vdd, so the PMOS sees up to 4.6 V from gate to drain at the typical corner and 5.0 V at the fast one, against the 3.3 V rating of the hv gate. This lasts for the two dead times of each cycle, about 1.5 ns in 40 ns. At the fast corner the gates also see 3.6 V from gate to source while the switch is on, for the whole on time. The envelope bench prints the four peak gate voltages at every corner.
+The whole `.ci/run` took 32.3 minutes on this 8-core machine, over the 30-minute aim, with up to eight simulations running at once. Its slowest envelope run took 10.5 minutes under that load, against the plan's 6 minutes, and its 53 simulations took 182 minutes in all, each timed from its deck to the end of its log (the runs of the faults and of the drawn cells' configuration included). Spread over two cores, that sum is about 91 minutes, within the 120 that CI allows.
 
-Three planted faults in `tests/faults/` check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current) and an inverted decision in the search (logic bench). The sign-off run above caught all three. The block benches that answer the design review's open questions are summarised in `doc/block_benches.md`, and each design failure met so far has a note in `doc/notes/`.
+The power devices' gates are overstressed. In each dead time the body diode of the NMOS pulls sw down to -1.5 to -2.0 V while the PMOS gate sits at vdd, so the PMOS sees up to 4.57 V from gate to drain at the typical corner and 4.98 V at the fast one, against the 3.3 V rating of the hv gate. The falling edge's dead time was cut to about 0.25 ns, and the rising edge's, about 1 ns, now sets the peak. At the fast corner the gates also see 3.6 V from gate to source while the switch is on, for the whole on time. The envelope bench prints the four peak gate voltages at every corner.
 
-What is not built yet is listed, with its reason, in `signoff/pending`: the averaged Verilog-A model and its comparison, the drawn and extracted op-amp and trim DAC, the efficiency sweep, the layout fault and the circuit fault that moves a figure of the model.
+Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
+
+What is not built yet is listed, with its reason, in `signoff/pending`: the averaged Verilog-A model, its comparison and its fault, and the efficiency sweep.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, Magic, netgen and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
 ```
-make tb-typ     # whole circuit at the typical corner, prints efficiency and tracking error
-make test       # the project's own tests, then signoff run on each configuration in signoff/
+make tb-typ         # whole circuit at the typical corner, prints efficiency and tracking error
+make opamp-layout   # draws the op-amp and trim DAC in Magic
+make opamp-pex      # checks them against their schematics and extracts them for every bench
+make test           # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
 Other targets:
@@ -58,10 +65,14 @@ Other targets:
 |---|---|
 | `make` | netlists every leaf schematic and compiles the calibration logic |
 | `make corners CORNER=slow SEED=1` | the envelope bench at one corner with one mismatch sample |
+| `make cal CORNER=typ` | the calibration logic's Icarus bench, then the offset bench with the whole circuit |
 | `make sim BENCH=NAME CORNER=typ` | any bench of `benches/` or `benches/blocks/` at one corner, in `build/runs/` |
 | `make blocks CORNER=typ` | every block bench at one corner |
+| `make crossings` | every block bench, the loop and the noise bench at the three corners and five crossings, written to `doc/crossings.md` |
 | `make logic-bench` | the calibration logic's self-checking Icarus bench |
 | `make flow` | the calibration logic through the kit's OpenROAD flow, with its slack at the slow and fast corners |
+
+The row benches of `benches/` (envelope, offset, loop, noise, quiescent) take the extracted op-amp and trim DAC once `make opamp-pex` has run, and the block benches take the schematics. `make model` and `make sweep-eff` are not built yet.
 
 ## Ports
 
@@ -71,14 +82,18 @@ Other targets:
 | vdig | supply | 1.2 V core supply of the calibration logic |
 | iref | input | 10 uA bias reference, sourced into the pin |
 | clk | input | 4 MHz calibration clock at vdig level |
-| rst_n | input | low holds the logic in reset for at least two clock cycles, its rising edge starts calibration |
-| en_sw | input | allows the switcher and selects the tracking bias; a rise after calibration starts a second search at that bias |
+| rst_n | input | low holds the logic in reset, its rising edge starts calibration. Hold it low for at least two clock cycles. |
+| en_sw | input | allows the switcher and selects the tracking bias. A rise after calibration starts a second search at that bias. |
 | env | input | envelope, the wanted output (0.7 to 2.2 V) |
 | vout | output | PA supply, 0.7 to 2.2 V, with 5 pF on chip |
 | sw | output | switch node to the external inductor |
 | done | output | calibration finished |
 
 The inductor (1 uH in series with 1.571 ohm, a Q of 40 at 10 MHz) connects sw to vout outside the chip.
+
+## Calibration and the bias level
+
+While rst_n is low the logic holds the trim at code 32 with the switcher off. Its rising edge starts a search of 27 clock cycles at the bias that en_sw selects, and done then closes the loop and allows the switcher if en_sw is high. The bias changes only between searches. If en_sw rises after done, the logic raises the bias and searches again before it allows the switcher. If en_sw falls, the switcher stops at once and the bias falls on a later clock, with the code kept.
 
 ## Layout of the repository
 
@@ -87,8 +102,9 @@ The inductor (1 uH in series with 1.571 ohm, a Q of 40 at 10 MHz) connects sw to
 | `cells/` | the analog leaf cells as xschem schematics |
 | `spice/` | the hand-written top level, `cavity_tracker_core` and `cavity_tracker` |
 | `rtl/` | the calibration logic `cal_sar` |
-| `benches/` | the row benches, `blocks/` the block benches, `measure/` the figure scripts they share, `logic/` the logic bench |
+| `benches/` | the row benches, `blocks/` the block benches, `measure/` the figure scripts they share, `logic/` the logic bench, `corners/` the corners and crossings of `make sim` |
+| `scripts/` | the layout script, the finger merge of the extracted netlists, the OpenROAD flow script and the crossings record |
 | `flow/` | the OpenROAD flow configuration of the logic |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the review findings and one note for each design failure met |
-| `tests/` | the project's own tests of its measurements |
+| `signoff/` | the sign-off configurations (the whole circuit, and the drawn op-amp and trim DAC), the locked limits and the pending list |
+| `doc/` | the review findings, the bias table, the layout, the block benches over corners and crossings, and one note for each design failure met |
+| `tests/` | the project's own tests of its measurements and scripts, and the planted faults |

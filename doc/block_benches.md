@@ -99,13 +99,13 @@ The specification asks for plus or minus 20 mV at the op-amp's input. Note that 
 | Figure | Value |
 |---|---|
 | Thresholds with hysteresis (mV) | +60.5 and -56.3 |
-| Delay at 20 mV overdrive, rising and falling (ns) | 2.85 and 2.36 |
-| Thresholds with hyst_en low (mV) | +7.1 and -2.5 |
-| Delay at 1 mV beyond each threshold with hyst_en low, rising and falling (ns) | 7.04 and 4.47 |
+| Delay at 20 mV overdrive, rising and falling (ns) | 2.92 and 2.43 |
+| Thresholds with hyst_en low (mV) | +7.5 and -2.3 |
+| Delay at 1 mV beyond each threshold with hyst_en low, rising and falling (ns) | 6.50 and 4.84 |
 | Comparator supply current (uA) | 339 to 344 |
 | Sense gain, sourcing and sinking (ohm of op-amp current) | 19.98 and 19.70 |
 | Sense offset at equal replica currents (mV) | -3.7 |
-| Delay from the 3 mA crossing to the comparator output, on and off (ns) | 3.38 and 2.82 |
+| Delay from the 3 mA crossing to the comparator output, on and off (ns) | 3.48 and 2.89 |
 
 With hyst_en low a small residual hysteresis stays on, so the output never rests halfway while az balances the op-amp. Referred to the op-amp input through the read gain it is about 0.1 mV. The comparator's delay is over its 1.5 ns budget and is the largest part of the switching loop's delay.
 

@@ -33,18 +33,18 @@ A figure that a bench prints once for each of several cases is given as its smal
 
 | Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| threshold_high_mv | 60.52 | 57.52 | 69.22 | 67.11 | 64.52 | 58.71 | 57.52 | 69.22 |
-| threshold_low_mv | -56.32 | -53.62 | -54.63 | -64.42 | -60.82 | -46.15 | -53.62 | -54.63 |
-| hysteresis_mv | 58.42 | 55.57 | 61.93 | 65.76 | 62.67 | 52.43 | 55.57 | 61.93 |
+| threshold_high_mv | 60.52 | 57.52 | 69.22 | 66.82 | 64.12 | 58.71 | 57.52 | 69.22 |
+| threshold_low_mv | -56.32 | -54.02 | -54.63 | -64.42 | -61.3 | -46.11 | -54.02 | -54.63 |
+| hysteresis_mv | 58.42 | 55.77 | 61.93 | 65.62 | 62.71 | 52.41 | 55.77 | 61.93 |
 | supply_low_ua | 339.4 | 338.1 | 340.6 | 339.2 | 339 | 339.4 | 338.1 | 340.6 |
 | supply_high_ua | 343.7 | 336.3 | 392.8 | 336.2 | 340.2 | 413.5 | 336.3 | 392.8 |
-| delay_rise_ns | 2.853 | 2.527 | 3.359 | 2.954 | 3.038 | 2.841 | 2.527 | 3.359 |
-| delay_fall_ns | 2.362 | 2.357 | 2.73 | 2.764 | 2.596 | 2.176 | 2.357 | 2.73 |
-| threshold_high_nohyst_mv | 7.139 | 7.716 | 13.28 | 6.52 | 6.829 | 12.14 | 7.716 | 13.28 |
-| threshold_low_nohyst_mv | -2.518 | -3.416 | 4.588 | -3.219 | -2.579 | 2.49 | -3.416 | 4.588 |
-| trip_nohyst_mv | 2.31 | 2.15 | 8.936 | 1.651 | 2.125 | 7.313 | 2.15 | 8.936 |
-| delay_nohyst_1mv_rise_ns | 7.043 | 6.292 | 6.072 | 6.735 | 6.517 | 5.833 | 6.292 | 6.072 |
-| delay_nohyst_1mv_fall_ns | 4.468 | 5.035 | 5.225 | 6.042 | 4.96 | 4.239 | 5.035 | 5.225 |
+| delay_rise_ns | 2.924 | 2.59 | 3.442 | 3.057 | 3.155 | 2.91 | 2.59 | 3.442 |
+| delay_fall_ns | 2.425 | 2.383 | 2.814 | 2.835 | 2.613 | 2.243 | 2.383 | 2.814 |
+| threshold_high_nohyst_mv | 7.505 | 7.716 | 13.27 | 6.523 | 6.806 | 12.15 | 7.716 | 13.27 |
+| threshold_low_nohyst_mv | -2.316 | -3.443 | 4.587 | -3.22 | -2.617 | 2.058 | -3.443 | 4.587 |
+| trip_nohyst_mv | 2.594 | 2.137 | 8.928 | 1.651 | 2.095 | 7.102 | 2.137 | 8.928 |
+| delay_nohyst_1mv_rise_ns | 6.503 | 6.367 | 6.234 | 6.828 | 6.638 | 5.964 | 6.367 | 6.234 |
+| delay_nohyst_1mv_fall_ns | 4.838 | 5.145 | 5.451 | 6.231 | 5.088 | 4.067 | 5.145 | 5.451 |
 
 ## damper_on
 
@@ -198,9 +198,9 @@ A figure that a bench prints once for each of several cases is given as its smal
 | sense_ohm_sink | 19.7 | 21.27 | 18.13 | 21.63 | 17.96 | 17.86 | 17.56 | 21.98 |
 | rep_n_quiet_v | 2.494 | 2.096 | 2.907 | 2.181 | 2.308 | 2.824 | 2.096 | 2.907 |
 | rep_n_full_v | 2.08 | 1.7 | 2.466 | 1.714 | 1.866 | 2.451 | 1.7 | 2.466 |
-| delay_on_ns | 3.382 | 2.589 | 5.451 | 3.44 | 4.273 | 3.783 | 3.127 | 4.137 |
-| delay_off_ns | 2.822 | 2.57 | 3.126 | 3.383 | 3.519 | 2.326 | 2.978 | 2.676 |
-| mirror_delay_ns | 0.356 | 0.3517 | 0.3657 | 0.3862 | 0.3678 | 0.332 | 0.3314 | 0.3876 |
+| delay_on_ns | 3.485 | 2.662 | 5.615 | 3.545 | 4.404 | 3.894 | 3.22 | 4.261 |
+| delay_off_ns | 2.888 | 2.626 | 3.205 | 3.465 | 3.609 | 2.378 | 3.05 | 2.736 |
+| mirror_delay_ns | 0.3558 | 0.3515 | 0.3655 | 0.3859 | 0.3676 | 0.3318 | 0.3312 | 0.3874 |
 
 ## trim_dac_steps
 
@@ -278,7 +278,7 @@ These figures come closest to their bounds and leave little room for mismatch or
 | trim_fs_high_mv and trim_high_mv at quiescent bias | 20.08 and 20.40 mV at fast_cold | at least 20 |
 | diode_ns (power_loaded) | 0.479 ns at slow_hot | at most 0.5 |
 | gate_edge_gp_ns (power_loaded) | 0.466 ns at slow_hot | at most 0.5 |
-| threshold_low_mv | -46.15 mV at fast_cold, with +58.71 mV on the other side | -75 to -45 (about -60) |
+| threshold_low_mv | -46.11 mV at fast_cold, with +58.71 mV on the other side | -75 to -45 (about -60) |
 | ripple_rms_mv | 33.25 mV at fast | at most 35 |
 | phase_margin_deg | 58.77 deg at slow_bcs, switcher disabled and unloaded at vout 2.0 V | at least 50 |
 | read_gain_mv_per_mv | 37.39 at slow_hot, quiescent bias and no PA load | at least 30 |
@@ -287,4 +287,4 @@ The trim range is the DAC's full-scale current over the input pair's gm, and ff 
 
 The crossings run opamp_square at vout 1.5 V only, while the no-slewing target is set at vout 0.7 V. The same deck with `.param vout=0.7`, run outside `make crossings` at fast and fast_cold on the schematics, gave 26.7 and 19.5 mV of ripple and a smallest pair share of 39.8 and 41.5%, so the first stage does not slew there either.
 
-Two delay budgets of the plan are not held above. The comparator's delay at 20 mV overdrive is 2.2 to 3.4 ns over the corners and crossings, against 1.5 ns. The dead-time buffer's break edge comes 1.03 to 1.86 ns after its input, within 2 ns, but its make edge, which carries the dead time, comes 1.70 to 3.11 ns after it, the slowest at slow_hot.
+Two delay budgets of the plan are not held above. The comparator's delay at 20 mV overdrive is 2.2 to 3.5 ns over the corners and crossings, against 1.5 ns. The dead-time buffer's break edge comes 1.03 to 1.86 ns after its input, within 2 ns, but its make edge, which carries the dead time, comes 1.70 to 3.11 ns after it, the slowest at slow_hot.
