@@ -40,7 +40,7 @@ The op-amp and trim DAC are drawn and simulated from their extracted layout (cap
 
 The offset rows give the worst sample at each corner. The switching frequency is 26 to 28.5 MHz in the 20 ohm runs and 18.5 to 23.5 MHz into 10 ohm, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. Over the 0.5 us before the sine, at tracking bias, the mean of vout - env is -1.6 to +4.9 mV and the trimmed offset 0.08 to 1.15 mV over the nominal and mismatch envelope runs. The body diode conducts for 0.23 to 0.38 ns per falling edge and 0.90 to 1.14 ns per rising edge. The tracking error is at most 30.7 mV at any corner, against a design target of 40 mV.
 
-The whole `.ci/run` took 32.3 minutes on this 8-core machine, over the 30-minute aim, with up to eight simulations running at once. Its slowest envelope run took 10.5 minutes under that load, against the plan's 6 minutes, and its 53 simulations took 182 minutes in all, each timed from its deck to the end of its log (the runs of the faults and of the drawn cells' configuration included). Spread over two cores, that sum is about 91 minutes, within the 120 that CI allows.
+The whole `.ci/run` took 32.3 minutes on this 8-core machine, over the 30-minute aim, with up to eight simulations running at once. Its slowest envelope run took 10.5 minutes under that load, against the plan's 6 minutes, and its 53 simulations took 182 minutes in all, each timed from its deck to the end of its log (the runs of the faults and of the drawn cells' configuration included). A second clean-clone run of the same circuit, after these figures were written in, took 34.1 minutes, with 12.0 minutes for its slowest envelope run and 200 minutes for its simulations. That sum sits at the 200-minute budget that keeps CI within its 120 minutes on two cores, so it stands in the pending list. The 15 envelope runs make up three quarters of it.
 
 The power devices' gates are overstressed. In each dead time the body diode of the NMOS pulls sw down to -1.5 to -2.0 V while the PMOS gate sits at vdd, so the PMOS sees up to 4.57 V from gate to drain at the typical corner and 4.98 V at the fast one, against the 3.3 V rating of the hv gate. The falling edge's dead time was cut to about 0.25 ns, and the rising edge's, about 1 ns, now sets the peak. At the fast corner the gates also see 3.6 V from gate to source while the switch is on, for the whole on time. The envelope bench prints the four peak gate voltages at every corner.
 
