@@ -15,7 +15,7 @@ BUILT_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(BUILT_CELLS:%=$(BUILD)/netlist/%.spice)
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: crossings all netlist logic logic-bench flow tb-typ corners blocks block sim cal test clean opamp-layout opamp-pex
+.PHONY: model sweep-eff crossings all netlist logic logic-bench flow tb-typ corners blocks block sim cal test clean opamp-layout opamp-pex
 
 all: netlist logic
 
@@ -128,3 +128,48 @@ logic-bench: $(BUILD)/cal_sar_tb.vvp
 $(BUILD)/cal_sar_tb.vvp: rtl/cal_sar.sv benches/logic/cal_sar_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Fit the averaged model from block runs at one corner, into $(BUILD)/model/CORNER
+model: netlist logic
+	tclsh scripts/model.tcl fit $(CORNER) $(BUILD)
+
+# Sweep the model over load and output level at three corners, with transistor checks at typ
+sweep-eff: netlist logic
+	tclsh scripts/sweep_eff.tcl $(BUILD)
+# Datasheet plots and rows
+# make plots reads the runs of the same BUILD: make tb-typ for the envelope, make sweep-eff for the
+# efficiency and make opamp-layout for the drawn core. It runs the output impedance bench itself.
+MATPLOTLIB_VERSION := 3.10.3
+VENV := $(BUILD)/venv
+ALL_PLOTS := efficiency envelope zout layout
+PLOT_NAMES := $(or $(PLOTS),$(ALL_PLOTS))
+
+.PHONY: plots datasheet
+
+# Install matplotlib in the build's own venv
+# HOME may be empty in CI, so pip keeps no cache and matplotlib keeps its own config folder.
+$(VENV)/matplotlib-$(MATPLOTLIB_VERSION):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q matplotlib==$(MATPLOTLIB_VERSION)
+	@touch $@
+
+# Write the datasheet plots into doc/plots, PLOTS="envelope zout" for a few
+plots: $(VENV)/matplotlib-$(MATPLOTLIB_VERSION)
+	@mkdir -p $(BUILD)/plots
+ifneq ($(filter zout,$(PLOT_NAMES)),)
+	@$(MAKE) --no-print-directory sim BENCH=opamp_zout CORNER=typ
+endif
+ifneq ($(filter layout,$(PLOT_NAMES)),)
+	@for cell in $(DRAWN_CELLS); do \
+	  [ -f build/layout/$$cell.gds ] || { echo "build/layout/$$cell.gds is missing; make opamp-layout writes it"; exit 1; }; \
+	done
+	klayout -zz -r scripts/layout_picture.py -rd out=$(BUILD)/plots/layout_picture.png > $(BUILD)/plots/layout_picture.log 2>&1 \
+	  || { cat $(BUILD)/plots/layout_picture.log; exit 1; }
+endif
+	MPLCONFIGDIR=$(abspath $(BUILD))/mplconfig $(VENV)/bin/python scripts/plots.py \
+	  --build $(BUILD) --out doc/plots $(PLOT_NAMES)
+
+# Write the specification rows of a sign-off run into the datasheet
+datasheet:
+	@[ -n "$(RUN)" ] || { echo 'name the sign-off run, for example make datasheet RUN="clean-clone .ci/run of commit abc1234"'; exit 1; }
+	tclsh scripts/datasheet_table.tcl "$(RUN)"

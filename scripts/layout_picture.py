@@ -1,5 +1,5 @@
 # Layout picture of the op-amp and trim DAC
-# Run as: klayout -zz -r scripts/layout_picture.py [-rd out=doc/layout.png]
+# Run as: klayout -zz -r scripts/layout_picture.py [-rd out=doc/plots/layout.png]
 
 import os
 import sys
@@ -8,7 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 root = os.getcwd()
-out = globals().get("out", "doc/layout.png")
+out = globals().get("out", "doc/plots/layout.png")
 cells = ["opamp", "trim_dac"]
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 

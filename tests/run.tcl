@@ -173,6 +173,8 @@ expect_failure offset_short $result {offset_mv offset_untrimmed_mv trim_code}
 source [file join $root tests fingers.tcl]
 source [file join $root tests crossings.tcl]
 source [file join $root tests flow_figures.tcl]
+source [file join $root tests datasheet_table.tcl]
+source [file join $root tests model.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,6 +1,8 @@
 Op-amp closed-loop output impedance
 
 .param boost=1
+.csparam boost_level={boost}
+.csparam supply_v={vdd}
 
 * set the supply and the 10 uA bias sinks
 vsup vdd 0 {vdd}
@@ -77,6 +79,15 @@ while i < 5
   meas ac z40_a find zmag at=40e6
   set zplot = $curplot
 
+  * write the zero-current impedance for the plots
+  if i eq 0
+    if boost_level gt 0.5
+      wrdata zout_boost1.txt zmag
+    else
+      wrdata zout_boost0.txt zmag
+    end
+  end
+
   * find the crossover by Tian's method
   alter iinj acmag = 0
   alter vprobe acmag = 1
@@ -109,5 +120,27 @@ while i < 5
   destroy $curplot
   let i = i + 1
 end
+
+* repeat the zero-current impedance at the other bias level
+* Only the file is written here, so the printed figures stay those of the deck's own level.
+let other_level = 1 - boost_level
+let vboost_other = other_level*supply_v
+let vboostb_other = boost_level*supply_v
+alter vboost dc = $&vboost_other
+alter vboostb dc = $&vboostb_other
+alter vload dc = 1.5
+alter iinj acmag = 1
+alter vprobe acmag = 0
+alter iprobe acmag = 0
+ac dec 40 1e5 2e9
+let zload = v(out)
+let zop = 1/(1/zload - 1/rbench)
+let zmag = mag(zop)
+if boost_level lt 0.5
+  wrdata zout_boost1.txt zmag
+else
+  wrdata zout_boost0.txt zmag
+end
+echo "wrote the zero-current impedance at both bias levels"
 .endc
 .end

@@ -88,4 +88,6 @@ The planted layout fault `tests/faults/layout_open_gate.patch` draws the gate vi
 
 ## Picture
 
-`doc/layout.png` shows the op-amp (left) and the trim DAC (right) at the sizes of the run above. It was made by `klayout -zz -r scripts/layout_picture.py` from the two GDS files, with the kit's layer colours.
+![Drawn op-amp and trim DAC](plots/layout.png)
+
+The picture shows the op-amp (left) and the trim DAC (right). `make plots` draws it with `klayout -zz -r scripts/layout_picture.py` from the GDS files that `make opamp-layout` writes, with the kit's layer colours.

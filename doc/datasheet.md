@@ -1,0 +1,120 @@
+# cavity-tracker datasheet
+
+cavity-tracker is an envelope-tracking supply modulator on IHP SG13G2 with sg13_hv devices. It supplies the drain of the cellular power amplifier (PA) in a wearable's radio so that the supply follows the RF envelope, from a 3.0 to 3.6 V battery rail and between -20 and 85 C.
+
+Two paths share the load current. A two-stage Miller op-amp with a class-AB output holds vout at env and supplies the fast part of the current. A 1/100 replica of the op-amp's output stage senses that current, and a hysteretic comparator, a dead-time driver and a PMOS/NMOS power stage turn it into a switched current through an external 1 uH inductor. This path has no clock and carries most of the load power, so the op-amp only handles the inductor's ripple. The op-amp runs at a quiescent bias while the switcher is disabled and at a tracking bias, with three times the tail, class-AB and trim currents, while it runs. The higher bias lowers the op-amp's output impedance and with it the output ripple.
+
+At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC. It reads the sign of the offset with the op-amp's inputs shorted and the switcher off, at the bias that tracking will use. While the switcher is disabled, a damper of about 450 ohm joins sw to vout so that the idle inductor cannot ring with the switch node.
+
+## Block diagram
+
+```
+            env ──► feedback ──► opamp (2-stage Miller, class AB) ─────────────┬──► vout ── 5 pF MIM, PA (R_L)
+                    (halves both)  │ ▲   ▲ boost                               │
+                                   │ └── trim_dac ◄── level_up ◄── cal_sar      │ damper (switcher disabled)
+                                   │ replica 1/100                  (vdig)     │ 1 uH + 1.571 ohm (off chip)
+                                   ▼                                  ▲        │
+                                 sense ──► comparator ──► deadtime ──► power_stage ──► sw
+                                           (hysteresis)    buffer      (PMOS/NMOS)
+            iref ──► bias ──► every block             comparator ──► level_down ──┘ (sign, to cal_sar)
+```
+
+The feedback network halves both env and vout onto the op-amp's inputs, so the op-amp runs at a gain of 2 with its inputs between 0.35 and 1.1 V. The logic runs from vdig, every analog block runs from vdd, and level shifters join the two.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | battery rail |
+| vss | supply | 0 V | ground |
+| vdig | supply | 1.08 to 1.32 V, 1.2 V nominal | core supply of the calibration logic |
+| iref | input | 10 uA | bias reference, sourced into the pin |
+| clk | input | 4 MHz, vdig level | calibration clock |
+| rst_n | input | vdig level | low holds the logic in reset, and its rising edge starts calibration |
+| en_sw | input | vdig level | allows the switcher and selects the tracking bias |
+| env | input | 0.7 to 2.2 V | the wanted output voltage |
+| vout | output | 0.7 to 2.2 V | PA supply, with 5 pF of MIM capacitance on chip |
+| sw | output | vss to vdd, below vss in dead times | switch node to the external inductor |
+| done | output | vdig level | calibration finished |
+
+The inductor (1 uH in series with 1.571 ohm, a Q of 40 at 10 MHz) connects sw to vout outside the chip, and the PA load connects vout to vss.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 3.0 | 3.3 | 3.6 | V |
+| Ambient temperature | -20 | 27 | 85 | C |
+| Logic supply vdig | 1.08 | 1.2 | 1.32 | V |
+| Bias reference iref | | 10 | | uA |
+| External inductor | | 1 | | uH |
+| Inductor series resistance | | 1.571 | | ohm |
+| PA load | 10 | 20 | 30 | ohm |
+| Output vout and envelope env | 0.7 | | 2.2 | V |
+| Calibration clock | | 4 | | MHz |
+
+The whole-circuit figures in this datasheet were taken with the sources below, and you should drive the IP in the same way to reach them. The supplies rise in 1 us through 0.1 ohm. env, clk, rst_n and en_sw are driven through 50 ohm with 1 ns edges, and clk and the controls swing between vss and vdig.
+
+### Start-up and calibration
+
+Hold rst_n low for at least two clock cycles after the supplies are up. While it is low, the logic holds the trim at code 32 with the switcher off. The rising edge of rst_n starts a search of 27 clock cycles at the bias that en_sw selects, and done rises when it ends. The specification allows 64 cycles. Hold env steady while the search runs, because the search trims the offset at the op-amp's input level of that moment. The benches hold env at 1.5 V and start the envelope only after done.
+
+When done rises, the loop closes and the switcher starts if en_sw is high. If you raise en_sw after done, the logic raises the bias and searches again before it allows the switcher, so the code always belongs to the bias in use. If you lower en_sw, the switcher stops at once and the bias falls on a later clock cycle, with the code kept.
+
+### Envelope
+
+The test envelope is a 1 MHz sine of 0.5 V amplitude about 1.5 V, which the rows below use at 20 ohm and 10 ohm. A 2 MHz sine is tested as a stretch row. env must stay between 0.7 and 2.2 V, which keeps the op-amp's inputs between 0.35 and 1.1 V.
+
+## Specification rows
+
+The table is written by `make datasheet` from the figures of one sign-off run, which is named above it. Each row holds at every corner that the specification sets for it, and where a row has mismatch samples, the worst sample at each corner is shown. The margin is the figure less the limit for a lower limit, and the limit less the figure for an upper limit, so a negative margin is a miss. A row with no figure at a corner shows "not measured", and a stretch row is printed and gates nothing. The source tells you which netlists the figure comes from: the whole circuit on transistors with the op-amp and trim DAC extracted from their layout, the drawn op-amp and trim DAC alone from their extracted layout, the averaged model against the transistors, the logic's Icarus bench, or the kit's OpenROAD flow.
+
+<!-- rows: generated by scripts/datasheet_table.tcl -->
+The rows are written here by `make datasheet`.
+<!-- end of rows -->
+
+## Efficiency against load and output level
+
+<!-- efficiency sweep: filled from the efficiency sweep record -->
+The efficiency table over load and output level is written here from the record of `make sweep-eff`.
+<!-- end of efficiency sweep -->
+
+## Plots
+
+Each plot is written by `make plots` from the output of its own run, and its title names the source and the corner.
+
+![Efficiency against load](plots/efficiency.png)
+
+Efficiency against the PA load at output means of 1.2, 1.5 and 1.7 V. The lines come from the averaged model at each corner, and the markers from the transistor spot checks of `make sweep-eff`. Points that failed in the sweep are counted at the foot of the plot and are not drawn.
+
+![vout and env over one envelope period](plots/envelope.png)
+
+vout and env over one period of the test envelope (9.5 to 10.5 us) at the typical corner, from the envelope bench with the op-amp and trim DAC extracted. The ripple at about 28 MHz is the switcher's. The run behind the plot (`make sim BENCH=envelope CORNER=typ`, with the line that writes the waveform added to the bench) printed an efficiency of 68.0%, a tracking error of 25.1 mV and a switching frequency of 28.5 MHz, the same efficiency and tracking error as the sign-off run at that corner.
+
+![Op-amp closed-loop output impedance](plots/zout.png)
+
+The op-amp's closed-loop output impedance at zero op-amp current and vout 1.5 V, at both bias levels, from the opamp_zout block bench on the schematics at the typical corner. The impedance rises with frequency from a few megahertz up to the loop crossover, and the output ripple is this impedance times the ripple current. Between 10 and 100 MHz the tracking bias lowers it by a factor of 3.0 to 3.4, for example from 18.4 to 5.6 ohm at 40 MHz (opamp_zout at typ under `make plots`, with the quiescent-bias pass added to the bench).
+
+![Drawn op-amp and trim DAC](plots/layout.png)
+
+The drawn op-amp with its replica, and the trim DAC, as the layout script places them. `make plots` draws the picture again from the GDS files that `make opamp-layout` writes into `build/layout/`.
+
+## Gate overstress
+
+The power devices' gates are stressed beyond the kit's 3.3 V rating for the hv gate, and you should take this into account for the part's lifetime. In each dead time the body diode of the NMOS pulls sw down to between -1.5 and -2.0 V while the PMOS gate still sits at vdd. The PMOS then sees up to 4.57 V from gate to drain at the typical corner and 4.98 V at the fast one, in the sign-off run of this revision. The diode conducts for 0.23 to 0.38 ns on each falling edge of sw and 0.90 to 1.14 ns on each rising edge, in a switching period of 35 to 38 ns (26 to 28.5 MHz into 20 ohm), so this peak lasts at most about 4.5% of the time while the switcher runs. At a 3.6 V supply every power gate also sees the whole supply across its oxide for nearly all the rest of the time, from gate to source while its switch is on and from gate to drain while it is off. The envelope bench prints the four peak gate voltages of the power devices at every corner.
+
+## Running the targets
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, Magic, netgen, KLayout, the `signoff` command, and Python 3 with its venv module and access to PyPI for matplotlib. Add `BUILD=build/NAME` to any target to keep its runs in a folder of your own.
+
+| Target | What it does |
+|---|---|
+| `make tb-typ` | runs the envelope bench at the typical corner and prints efficiency and tracking error, and writes the waveform of vout and env into `BUILD/runs/envelope_typ/` |
+| `make corners CORNER=slow SEED=1` | runs the envelope bench at one corner with one mismatch sample |
+| `make opamp-layout`, then `make opamp-pex` | draws the op-amp and trim DAC, checks them against their schematics and extracts them for the row benches |
+| `make cal CORNER=typ` | runs the calibration logic's Icarus bench, then the offset bench with the whole circuit |
+| `make model`, then `make sweep-eff` | fits the averaged model from block runs, then sweeps the load and the output mean and writes `BUILD/sweep/sweep_eff.csv` |
+| `make plots` | runs the output impedance bench at both bias levels, installs matplotlib in `BUILD/venv` and writes the plots into `doc/plots/` |
+| `make datasheet RUN="NAME"` | writes the specification rows of the last sign-off run into this datasheet, under the run name that you give |
+
+`make plots` reads the runs that `make tb-typ`, `make sweep-eff` and `make opamp-layout` leave behind, and it stops with an error that names the missing run's target if one of them is not there. Use `PLOTS="envelope zout"` to write only some of the plots. `make datasheet` reads `build/signoff/cavity_tracker/spec/values.csv` and `build/signoff/opamp_core/spec/values.csv`, which `signoff run` writes for the whole circuit and for the drawn cells, and it fails if either is missing or holds a line that it cannot read.
