@@ -42,6 +42,7 @@ module cavity_tracker_avg(vdd, vss, env, en_sw, vout, fsw_mhz, ripple_mv);
     parameter real e_sw1 = 2e-9;                       // J per cycle per A of inductor current
     parameter real v_diode = 0.8 from [0:inf);         // V, body diode
     parameter real t_diode = 1.2e-9 from [0:inf);      // s per cycle, both edges
+    parameter real t_diode_rise = 0.9e-9 from [0:inf); // s, before the PMOS turns on
 
     // hysteretic loop, in op-amp output current
     parameter real i_th_hi = 3e-3;                     // A, PMOS turns on above it
@@ -92,9 +93,10 @@ module cavity_tracker_avg(vdd, vss, env, en_sw, vout, fsw_mhz, ripple_mv);
         reff = r_p*vo/vd + r_n*(1 - vo/vd);
         up = `SMAX(vd - vo - (r_p + r_ind)*il, 0.05, 0.01)/l_ind;
         dn = `SMAX(vo + (r_n + r_ind)*il, 0.05, 0.01)/l_ind;
-        di = (i_th_hi - i_th_lo) + t_on*dn + t_off*up;
+        // The inductor falls faster while the body diode holds sw below vss before the PMOS turns on.
+        di = (i_th_hi - i_th_lo) + t_on*dn + t_off*up + v_diode*t_diode_rise/l_ind;
         fsw = 1/(di/up + di/dn);
-        imean = 0.5*(i_th_hi + i_th_lo) + 0.5*(t_on*dn - t_off*up);
+        imean = 0.5*(i_th_hi + i_th_lo) + 0.5*(t_on*dn + v_diode*t_diode_rise/l_ind - t_off*up);
 
         // class-AB output, PMOS current i/2 + sqrt(i^2/4 + iqo^2), averaged over the ripple triangle
         amp_a = on*0.5*di + 1e-6;

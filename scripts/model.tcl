@@ -155,11 +155,11 @@ proc fit {} {
     lassign [need [run_deck power_ron benches/model/power_ron.sp {}] {r_p_ohm r_n_ohm} power_ron] r_p r_n
 
     # power stage switching energy at a low and a high inductor current
-    set power_names {loss_pj cond_pj diode_ns diode_pj il_ma delay_rise_ns delay_fall_ns}
+    set power_names {loss_pj cond_pj diode_ns diode_rise_ns diode_pj il_ma delay_rise_ns delay_fall_ns}
     lassign [need [run_deck power_low benches/model/power_fit.sp {voffset 0.25}] $power_names power_low] \
-        loss_a cond_a diode_ns_a diode_pj_a il_a rise_a fall_a
+        loss_a cond_a diode_ns_a diode_rise_a diode_pj_a il_a rise_a fall_a
     lassign [need [run_deck power_high benches/model/power_fit.sp {voffset 0.6}] $power_names power_high] \
-        loss_b cond_b diode_ns_b diode_pj_b il_b rise_b fall_b
+        loss_b cond_b diode_ns_b diode_rise_b diode_pj_b il_b rise_b fall_b
     if {abs($il_b - $il_a) < 20} {
         error "power runs at $il_a and $il_b mA are too close for a slope"
     }
@@ -196,6 +196,7 @@ proc fit {} {
         e_sw1 $e_sw1 J/A "switching energy per cycle per A of inductor current" \
         v_diode $v_diode V "body-diode drop" \
         t_diode [expr {$diode_ns_b*1e-9}] s "body-diode conduction per cycle" \
+        t_diode_rise [expr {$diode_rise_b*1e-9}] s "body-diode conduction before the PMOS turns on" \
         i_th_hi [expr {$th_hi*1e-3}] A "op-amp current that turns the PMOS on" \
         i_th_lo [expr {$th_lo*1e-3}] A "op-amp current that turns the PMOS off" \
         t_on $t_on s "delay from the upper threshold to sw rising" \

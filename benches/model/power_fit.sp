@@ -67,6 +67,11 @@ meas tran e_diode integ pdiode from=$&t_start to=$&t_end
 let diode_ns = 1e9*t_below/4
 let diode_pj = 1e12*e_diode/4
 
+* split off the rising edge's share, while in is high
+let below_rise = below*(v(in) gt vdd_v/2)
+meas tran t_below_rise integ below_rise from=$&t_start to=$&t_end
+let diode_rise_ns = 1e9*t_below_rise/4
+
 * delays from in to sw at half supply, one cycle in steady state
 let mid = vdd_v/2
 meas tran t_in_rise when v(in)=mid rise=1 td=$&t_start
@@ -75,6 +80,6 @@ meas tran t_in_fall when v(in)=mid fall=1 td=t_in_rise
 meas tran t_sw_fall when v(sw)=mid fall=1 td=t_in_fall
 let delay_rise_ns = 1e9*(t_sw_rise - t_in_rise)
 let delay_fall_ns = 1e9*(t_sw_fall - t_in_fall)
-print loss_pj cond_pj diode_ns diode_pj il_ma delay_rise_ns delay_fall_ns
+print loss_pj cond_pj diode_ns diode_rise_ns diode_pj il_ma delay_rise_ns delay_fall_ns
 .endc
 .end

@@ -1,0 +1,96 @@
+# Averaged model
+
+`model/cavity_tracker_avg.va` is a continuous-time Verilog-A model of the whole modulator for OpenVAF. It carries the long sweeps that the transistor benches cannot, such as the efficiency sweep of `make sweep-eff`. Each corner has its own parameter set, fitted from short block runs at that corner, and the sign-off bench `model` compares the fitted model with one transistor envelope run on the efficiency row's condition.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | battery rail and ground |
+| env | input | the wanted output, loaded by the envelope divider |
+| en_sw | input | allows the switcher and selects the tracking bias, threshold v_th |
+| vout | output | PA supply, with the inductor's current, the op-amp's current and 5 pF |
+| fsw_mhz | output | switching frequency in MHz, as a voltage |
+| ripple_mv | output | rms output ripple in mV, as a voltage |
+
+The inductor (l_ind, r_ind) is inside the model, so a bench connects only the supplies, env, en_sw and the PA load. The calibration is not modelled, and the op-amp is taken as trimmed.
+
+## Equations
+
+The op-amp is a single-pole loop around an output resistance. Its internal node follows dVa/dt = wc (env - vout), with a finite DC gain a0, and its output current is i_op = ilim tanh((Va - vout) / (rout ilim)). With rout = wc L_eq the closed-loop output impedance is rout s / (s + wc), which is the inductance L_eq well below the crossover. Every op-amp parameter has a quiescent (idle) and a tracking value, and en_sw blends between them.
+
+The switcher is averaged over one switching cycle. The inductor current i_L is a state, L di_L/dt = v_sw - vout - r_ind i_L, and the switch node is replaced by its average
+
+    v_sw = d vdd - r_eff i_L - v_diode t_diode f_sw,   r_eff = r_p D + r_n (1 - D),   D = vout / vdd
+
+The hysteretic loop is represented by the mean op-amp current that it settles to and by its switching frequency. The inductor slopes are up = (vdd - vout - (r_p + r_ind) i_L) / L and dn = (vout + (r_n + r_ind) i_L) / L. The op-amp current overshoots each threshold by the slope times the loop delay. Before the PMOS turns on, the body diode holds sw near -v_diode for t_diode_rise, so the inductor current falls faster for that time and the upper peak grows by v_diode t_diode_rise / L. Hence
+
+    dI   = (i_th_hi - i_th_lo) + t_on dn + t_off up + v_diode t_diode_rise / L
+    f_sw = 1 / (dI / up + dI / dn)
+    I_m  = (i_th_hi + i_th_lo) / 2 + (t_on dn + v_diode t_diode_rise / L - t_off up) / 2
+
+The duty cycle d is the feed-forward of vout and the drops, plus 2 pi f_avg L (i_op - I_m), clipped to 0 to 1. This is a current loop of bandwidth f_avg that holds the mean op-amp current at I_m, as the cycle-by-cycle hysteretic loop does. f_avg (20 MHz) is the one parameter that is not fitted, because the averaged model has no cycle to take it from.
+
+The supply current holds every loss:
+
+| Loss | Supply current |
+|---|---|
+| Switches' on-resistance | in d i_L through r_eff, and (r_eff + r_ind) dI^2 / 12 / vdd for the ripple |
+| Switching energy per cycle | f_sw (e_sw0 + e_sw1 i_L) / vdd |
+| Body-diode conduction | in d i_L through v_diode t_diode f_sw |
+| Op-amp quiescent and ripple current | iq - iqo, plus the class-AB output's PMOS current i/2 + sqrt(i^2/4 + iqo^2) averaged over the triangle from I_m - dI/2 to I_m + dI/2 |
+| Bias currents | i_bias |
+| Inductor resistance | in d i_L through r_ind, and in the ripple term |
+| Dividers | vout / r_fb, env / r_env |
+
+The ripple at the output is the ripple current through the op-amp's output inductance. The ripple current's slope is (v(sw) - v(vout)) / L, so the output ripple is about (L_eq / L) times the rms of v(sw) - v(vout), which is sqrt(vout (vdd - vout)) for an ideal switch. The model's tracking error adds this ripple to the averaged error in quadrature.
+
+## Fit
+
+`scripts/model.tcl` runs four block decks from `benches/model/` at the corner and fits every parameter from their figures. `make model CORNER=typ` runs the fit alone and writes `build/model/CORNER/model.spice` (the model card) and `params.csv`, and then runs the model once on the test envelope. The drawn op-amp and trim DAC are taken from their merged extraction when `make opamp-pex` has written it, as in the row benches.
+
+| Parameters | Block run | How |
+|---|---|---|
+| iq, iqo | opamp_fit: bias, feedback, op-amp and trim DAC, sense, comparator | op-amp and trim DAC supply at 0 and +-10 mA of output current. iqo solves the class-AB law from the three. |
+| leq, fc | opamp_fit | L_eq is the mean of the closed-loop impedance over 2 pi f at 25 MHz at -10, 0 and +10 mA. fc is the crossover of the single-pole loop that gives this L_eq and the measured impedance peak. |
+| ilim | opamp_fit | output current into 1 ohm to 0.5 V and to 2.5 V, the smaller one |
+| i_bias | opamp_fit | sense, comparator and iref supply currents at tracking bias |
+| r_fb, r_env | opamp_fit | divider currents at the operating point |
+| i_th_hi, i_th_lo, sense part of t_on and t_off | opamp_fit, tracking bias | the op-amp current at each comparator edge on a slow ramp, then the delay from the crossing of that threshold to the comparator edge on ramps at vout/L and (vdd - vout)/L |
+| r_p, r_n | power_ron | each switch on, 100 mA through it |
+| e_sw0, e_sw1, v_diode, t_diode, t_diode_rise, buffer part of t_on and t_off | power_fit: dead-time buffer, power stage, damper and level shifter switching the inductor at 27.8 MHz, at about 60 and 136 mA | loss per cycle less the conduction while a gate is fully on and less the body-diode energy, as a line in the current. The diode drop is its energy over its time and current, t_diode_rise is the diode's time while the buffer's input is high, and the delays run from the buffer's input to sw at half supply. |
+
+The fitted parameters of the three corners, from the fits of `make sweep-eff` in a clean clone of commit 87f26bf:
+
+| Parameter | Unit | typ | slow | fast |
+|---|---|---|---|---|
+| iq_idle, iq_track | mA | 1.80, 4.90 | 1.62, 4.50 | 1.96, 5.25 |
+| iqo_idle, iqo_track | mA | 0.50, 1.64 | 0.45, 1.51 | 0.54, 1.76 |
+| leq_idle, leq_track | nH | 41.1, 15.5 | 38.3, 14.5 | 47.0, 17.7 |
+| fc_idle, fc_track | MHz | 260, 832 | 294, 961 | 219, 670 |
+| ilim_idle, ilim_track | mA | 101, 100 | 77, 76 | 103, 107 |
+| i_bias | mA | 0.51 | 0.50 | 0.52 |
+| r_fb, r_env | kohm | 7.95 | 8.68 | 7.24 |
+| r_p, r_n | ohm | 2.26, 1.62 | 2.81, 1.52 | 1.98, 1.75 |
+| e_sw0 | pJ | 167 | 122 | 230 |
+| e_sw1 | pJ/mA | 1.06 | 1.00 | 1.07 |
+| v_diode | V | 1.25 | 1.21 | 1.24 |
+| t_diode | ns | 1.34 | 1.51 | 1.33 |
+| i_th_hi, i_th_lo | mA | 3.64, -2.05 | 3.13, -1.84 | 4.48, -2.16 |
+| t_on, t_off | ns | 5.88, 4.79 | 5.93, 4.93 | 6.13, 4.84 |
+
+## Agreement with the transistors
+
+@AGREEMENT@
+
+## The fault that moves the model
+
+The planted fault halved_bias_diode draws the lower diode of the op-amp's class-AB bias stack at half width. The sign-off run catches it on the quiescent row. The op-amp is one of the blocks that the model is fitted from, so the fault also moves the model. `make model CORNER=typ` was run once in a clean clone of commit 87f26bf and once in a copy of it with the patch applied and the extraction rebuilt (`make opamp-pex`).
+
+@FAULT@
+
+## Limits of the model
+
+The model's switching frequency is 15 to 30% above the transistors', so its ripple current dI is below theirs by as much. The switching loss and the op-amp's ripple loss move in opposite directions with dI, so the efficiency error stays within a point. @FSW@
+
+The model has no temperature or supply dependence of its own. Each corner has its own fit, so use the fit of the corner that you simulate. The op-amp's block runs are at vout 1.5 V. The transistor checks of the efficiency sweep at means of 1.2 and 1.7 V (vout 0.7 to 2.2 V) show how well they carry over the op-amp's output range.
