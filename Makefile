@@ -173,3 +173,4 @@ endif
 datasheet:
 	@[ -n "$(RUN)" ] || { echo 'name the sign-off run, for example make datasheet RUN="clean-clone .ci/run of commit abc1234"'; exit 1; }
 	tclsh scripts/datasheet_table.tcl "$(RUN)"
+	tclsh scripts/datasheet_sweep.tcl

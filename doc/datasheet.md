@@ -76,7 +76,26 @@ The rows are written here by `make datasheet`.
 ## Efficiency against load and output level
 
 <!-- efficiency sweep: filled from the efficiency sweep record -->
-The efficiency table over load and output level is written here from the record of `make sweep-eff`.
+Efficiency in percent from the averaged model at the typical corner, for a 1 MHz sine envelope of 0.5 V amplitude about the mean in the first column. It comes from `make sweep-eff` on commit dc47f97, and doc/sweep_eff.md gives the slow and fast corners of the same run.
+
+| Mean (V) | 10 ohm | 15 ohm | 20 ohm | 25 ohm | 30 ohm |
+|---|---|---|---|---|---|
+| 1.2 | 62.6 | 63.2 | 61.7 | 59.4 | 57.0 |
+| 1.3 | 63.8 | 65.0 | 63.9 | 61.9 | 59.7 |
+| 1.4 | 64.9 | 66.6 | 65.8 | 64.2 | 62.2 |
+| 1.5 | 66.0 | 68.0 | 67.6 | 66.2 | 64.5 |
+| 1.6 | 66.9 | 69.4 | 69.3 | 68.2 | 66.6 |
+| 1.7 | 67.7 | 70.6 | 70.8 | 69.9 | 68.6 |
+
+Three points of the grid were run on transistors at the typical corner, beside the model.
+
+The op-amp and trim DAC are simulated from their extracted layout where it is newer than their schematics, and every other block from its schematic.
+
+| Load (ohm) | Mean (V) | Transistors (%) | Model (%) | Difference (points) | Switching, transistors and model (MHz) | Tracking, transistors and model (mV) |
+|---|---|---|---|---|---|---|
+| 10 | 1.2 | 63.2 | 62.6 | -0.7 | 24.5, 30.6 | 22.6, 23.9 |
+| 20 | 1.5 | 68.0 | 67.6 | -0.4 | 28.5, 31.1 | 25.1, 24.9 |
+| 30 | 1.7 | 68.9 | 68.6 | -0.3 | 29.0, 30.7 | 26.1, 25.0 |
 <!-- end of efficiency sweep -->
 
 ## Plots

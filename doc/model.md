@@ -60,7 +60,7 @@ The ripple at the output is the ripple current through the op-amp's output induc
 | r_p, r_n | power_ron | each switch on, 100 mA through it |
 | e_sw0, e_sw1, v_diode, t_diode, t_diode_rise, buffer part of t_on and t_off | power_fit: dead-time buffer, power stage, damper and level shifter switching the inductor at 27.8 MHz, at about 60 and 136 mA | loss per cycle less the conduction while a gate is fully on and less the body-diode energy, as a line in the current. The diode drop is its energy over its time and current, t_diode_rise is the diode's time while the buffer's input is high, and the delays run from the buffer's input to sw at half supply. |
 
-The fitted parameters of the three corners, from the fits of `make sweep-eff` in a clean clone of commit 87f26bf:
+The fitted parameters of the three corners, from the fits of `make sweep-eff` in a clean clone of commit dc47f97:
 
 | Parameter | Unit | typ | slow | fast |
 |---|---|---|---|---|
@@ -85,9 +85,16 @@ The fitted parameters of the three corners, from the fits of `make sweep-eff` in
 
 ## The fault that moves the model
 
-The planted fault halved_bias_diode draws the lower diode of the op-amp's class-AB bias stack at half width. The sign-off run catches it on the quiescent row. The op-amp is one of the blocks that the model is fitted from, so the fault also moves the model. `make model CORNER=typ` was run once in a clean clone of commit 87f26bf and once in a copy of it with the patch applied and the extraction rebuilt (`make opamp-pex`).
+The planted fault halved_bias_diode draws the lower diode of the op-amp's class-AB bias stack at half width. The sign-off run catches it on the quiescent row. The op-amp is one of the blocks that the model is fitted from, so the fault also moves the model. `make model CORNER=typ` was run once in a clean clone of commit dc47f97 and once in a clone of it with the patch applied and the extraction rebuilt (`make opamp-pex`).
 
-@FAULT@
+| Figure at the typical corner | Without the patch | With the patch |
+|---|---|---|
+| iq_idle (mA) | 1.80 | 3.02 |
+| iq_track (mA) | 4.90 | 8.34 |
+| iqo_track (mA) | 1.64 | 3.04 |
+| Model efficiency on the test envelope (%) | 67.63 | 64.00 |
+
+The sign-off run catches the fault on the quiescent row, whose bench is short. The model bench, with its transistor envelope run, was not run under the patch.
 
 ## Limits of the model
 
