@@ -1,6 +1,6 @@
 envelope tracking bench
 
-.param rload=20 fenv=1e6 vmean=1.5
+.param rload=20 fenv=1e6
 .csparam load_ohm={rload}
 .model cal_sar_cosim d_cosim simulation="ivlng" delay=0.5n sim_args=["$ROOT/build/cal_sar.vvp"]
 
@@ -20,7 +20,8 @@ ven ens 0 pwl(0 0 1u {vdig})
 ren ens en_sw 50
 
 * Envelope, sine from 9 us
-venv envs 0 sin({vmean} 0.5 {fenv} 9u)
+* The mean is written as a number, because a .param mean stopped the slow 10 ohm run.
+venv envs 0 sin(1.5 0.5 {fenv} 9u)
 renv envs env 50
 
 xdut vdd 0 vdig iref clk rst_n en_sw env vout sw done cavity_tracker

@@ -32,7 +32,11 @@ proc start_checks {} {
         set name "transistors_${load}ohm_${mean}v"
         set folder [file join [setting SIGNOFF_DIR] $name]
         run_folder $folder
-        set text [set_params [slurp [file join $::root benches envelope.sp]] [list rload $load vmean $mean]]
+        set text [set_params [slurp [file join $::root benches envelope.sp]] [list rload $load]]
+        if {[string first "sin(1.5 0.5 " $text] < 0} {
+            error "benches/envelope.sp has no sine about 1.5 V"
+        }
+        set text [string map [list "sin(1.5 0.5 " "sin($mean 0.5 "] $text]
         set lines [split $text \n]
         set body [string map [list {$ROOT} $::root] [join [lrange $lines 1 end] \n]]
         spit [file join $folder deck.sp] "[lindex $lines 0]\n.include [setting SIGNOFF_HEADER]\n.include [setting SIGNOFF_NETLIST]\n$body"

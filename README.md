@@ -36,7 +36,7 @@ The op-amp and trim DAC are drawn and simulated from their extracted layout (cap
 | Calibration logic bench cases, failures, unknown outputs | 200, 0, 0 | 301, 0, 0 | | | Icarus | met |
 | Logic routing violations, slack slow and fast (ns) | 0, 0, 0 | 0, 0.853, 0.065 | | | OpenROAD | met |
 | Op-amp and trim DAC DRC errors, LVS | 0, match | 0, match | | | Magic, netgen, KLayout | met |
-| Agreement of the averaged model (points) | at most 3 | | | | | not built |
+| Averaged model against transistors, efficiency (points) | at most 3 | @MT@ | @MS@ | @MF@ | model fitted from block runs, transistors with the op-amp extracted | met |
 
 The offset rows give the worst sample at each corner. The switching frequency is 26 to 28.5 MHz in the 20 ohm runs and 18.5 to 23.5 MHz into 10 ohm, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. Over the 0.5 us before the sine, at tracking bias, the mean of vout - env is -1.6 to +4.9 mV and the trimmed offset 0.08 to 1.15 mV over the nominal and mismatch envelope runs. The body diode conducts for 0.23 to 0.38 ns per falling edge and 0.90 to 1.14 ns per rising edge. The tracking error is at most 30.7 mV at any corner, against a design target of 40 mV.
 
@@ -46,33 +46,39 @@ The power devices' gates are overstressed. In each dead time the body diode of t
 
 Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
 
-What is not built yet is listed, with its reason, in `signoff/pending`: the averaged Verilog-A model, its comparison and its fault, and the efficiency sweep.
+@PENDING@
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, Magic, netgen and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, OpenVAF, Magic, netgen and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`. `make plots` also needs Python 3 with its venv module and access to PyPI, because it installs matplotlib into the build folder. `doc/datasheet.md` is the user guide of the IP, with the specification's rows at every corner, the efficiency sweep and the plots.
 
-```
-make tb-typ         # whole circuit at the typical corner, prints efficiency and tracking error
-make opamp-layout   # draws the op-amp and trim DAC in Magic
-make opamp-pex      # checks them against their schematics and extracts them for every bench
-make test           # the project's own tests, then signoff run on each configuration in signoff/
-```
+Each target below was run once, in the order of the table, in a clean clone of commit dc47f97 with an empty HOME on the 8-core machine. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
+
+| Target | What it does | What it printed |
+|---|---|---|
+| `make opamp-layout` | draws the op-amp and trim DAC in Magic | its make commands and no error, in 5 s |
+| `make opamp-pex` | checks the drawn cells against their schematics and extracts them, capacitance only, with the fingers merged for every bench | "wrote build/extracted/opamp.spice", the same for trim_dac, and one line for each merged netlist, in 11 s |
+| `make tb-typ` | the envelope bench at the typical corner, with the op-amp and trim DAC extracted | efficiency_pct = 68.04, tracking_mv = 25.08, switcher_share_pct = 96.30, cal_cycles = 26.0, trim_code = 31, switching_mhz = 28.5, in 537 s |
+| `make corners CORNER=slow` | the envelope bench at one corner with a mismatch sample (SEED=1 by default) | every figure of the bench, among them efficiency_pct = 69.88, tracking_mv = 21.00, cal_cycles = 26.0 and trim_code = 26, in 527 s |
+| `make cal CORNER=typ` | the calibration logic's Icarus bench, then the offset bench with the whole circuit | cases = 301, failures = 0, unknown_outputs = 0, then offset_mv = 0.47, offset_untrimmed_mv = 0.96 and trim_code = 30, in 83 s |
+| `make model CORNER=typ` | fits the averaged model from block runs at one corner, writes `build/model/CORNER/model.spice` and `params.csv`, and runs it once on the test envelope | one line for each of the 26 fitted parameters, then efficiency_model_pct = 67.634, tracking_model_mv = 24.85, switching_model_mhz = 31.14, in 80 s |
+| `make sweep-eff` | fits the model at typ, slow and fast, runs it over 10 to 30 ohm and means of 1.2 to 1.7 V, and runs three points on transistors at typ | one line for each of the 90 model points and the three checks, then "wrote doc/sweep_eff.md and build/sweep/sweep_eff.csv, 0 failures", in 555 s |
+| `make test` | the project's own tests, then `signoff run` on each configuration in `signoff/` | what `.ci/run` prints, see Results |
+| `make plots` | runs the op-amp's output impedance bench at both bias levels, installs matplotlib and writes the four plots of `doc/plots/` from the runs above | the bench's figures, then "wrote doc/plots/NAME.png" for efficiency, envelope, zout and layout, in 31 s |
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make` | netlists every leaf schematic and compiles the calibration logic |
-| `make corners CORNER=slow SEED=1` | the envelope bench at one corner with one mismatch sample |
-| `make cal CORNER=typ` | the calibration logic's Icarus bench, then the offset bench with the whole circuit |
 | `make sim BENCH=NAME CORNER=typ` | any bench of `benches/` or `benches/blocks/` at one corner, in `build/runs/` |
 | `make blocks CORNER=typ` | every block bench at one corner |
 | `make crossings` | every block bench, the loop and the noise bench at the three corners and five crossings, written to `doc/crossings.md` |
 | `make logic-bench` | the calibration logic's self-checking Icarus bench |
 | `make flow` | the calibration logic through the kit's OpenROAD flow, with its slack at the slow and fast corners |
+| `make datasheet RUN="NAME"` | writes the specification rows of the last sign-off run and the efficiency sweep's record into `doc/datasheet.md` |
 
-The row benches of `benches/` (envelope, offset, loop, noise, quiescent) take the extracted op-amp and trim DAC once `make opamp-pex` has run, and the block benches take the schematics. `make model` and `make sweep-eff` are not built yet.
+The row benches of `benches/` (envelope, offset, loop, noise, quiescent) and the model's fit take the extracted op-amp and trim DAC once `make opamp-pex` has run, and the block benches take the schematics. Note that targets which run at the same time in one clone must not rebuild the logic together, so run `make` first.
 
 ## Ports
 
@@ -102,9 +108,10 @@ While rst_n is low the logic holds the trim at code 32 with the switcher off. It
 | `cells/` | the analog leaf cells as xschem schematics |
 | `spice/` | the hand-written top level, `cavity_tracker_core` and `cavity_tracker` |
 | `rtl/` | the calibration logic `cal_sar` |
-| `benches/` | the row benches, `blocks/` the block benches, `measure/` the figure scripts they share, `logic/` the logic bench, `corners/` the corners and crossings of `make sim` |
-| `scripts/` | the layout script, the finger merge of the extracted netlists, the OpenROAD flow script and the crossings record |
+| `model/` | the averaged Verilog-A model of the whole modulator |
+| `benches/` | the row benches, `blocks/` the block benches, `measure/` the figure scripts they share, `logic/` the logic bench, `model/` the block runs of the model's fit and the model's own envelope deck, `corners/` the corners and crossings of `make sim` |
+| `scripts/` | the layout script, the finger merge of the extracted netlists, the OpenROAD flow script, the crossings record, the model's fit and sweep, the plots and the datasheet's generated parts |
 | `flow/` | the OpenROAD flow configuration of the logic |
 | `signoff/` | the sign-off configurations (the whole circuit, and the drawn op-amp and trim DAC), the locked limits and the pending list |
-| `doc/` | the review findings, the bias table, the layout, the block benches over corners and crossings, and one note for each design failure met |
+| `doc/` | the datasheet with its plots, the model and its sweep, the review findings, the bias table, the layout, the block benches over corners and crossings, and one note for each design failure met |
 | `tests/` | the project's own tests of its measurements and scripts, and the planted faults |

@@ -98,21 +98,26 @@ The op-amp and trim DAC are simulated from their extracted layout where it is ne
 | 30 | 1.7 | 68.9 | 68.6 | -0.3 | 29.0, 30.7 | 26.1, 25.0 |
 <!-- end of efficiency sweep -->
 
-## Plots
+## Averaged model
+
+`model/cavity_tracker_avg.va` is a Verilog-A model of the whole modulator for OpenVAF, with the inductor inside it. It averages the switcher over one switching cycle and abstracts the op-amp at both bias levels, and every loss is a parameter fitted from short block runs at the corner. Use it for long sweeps, for example of load and output level, where the transistor envelope bench takes too long. `make model CORNER=typ` writes its model card to `build/model/typ/model.spice`, and `benches/model/model_envelope.sp` shows how to instantiate it. doc/model.md gives its equations, its parameters at the three corners and its limits.
+
+@MODELAGREE@
+
 
 Each plot is written by `make plots` from the output of its own run, and its title names the source and the corner.
 
 ![Efficiency against load](plots/efficiency.png)
 
-Efficiency against the PA load at output means of 1.2, 1.5 and 1.7 V. The lines come from the averaged model at each corner, and the markers from the transistor spot checks of `make sweep-eff`. Points that failed in the sweep are counted at the foot of the plot and are not drawn.
+Efficiency against the PA load at output means of 1.2, 1.5 and 1.7 V. The lines come from the averaged model at each corner, and the markers from the transistor spot checks of `make sweep-eff` in a clean clone of commit dc47f97. Points that failed in the sweep are counted at the foot of the plot and are not drawn.
 
 ![vout and env over one envelope period](plots/envelope.png)
 
-vout and env over one period of the test envelope (9.5 to 10.5 us) at the typical corner, from the envelope bench with the op-amp and trim DAC extracted. The ripple at about 28 MHz is the switcher's. The run behind the plot (`make sim BENCH=envelope CORNER=typ`, with the line that writes the waveform added to the bench) printed an efficiency of 68.0%, a tracking error of 25.1 mV and a switching frequency of 28.5 MHz, the same efficiency and tracking error as the sign-off run at that corner.
+vout and env over one period of the test envelope (9.5 to 10.5 us) at the typical corner, from the envelope bench with the op-amp and trim DAC extracted. The ripple at about 28 MHz is the switcher's. The run behind the plot, `make tb-typ` in a clean clone of commit dc47f97, printed an efficiency of 68.0%, a tracking error of 25.1 mV and a switching frequency of 28.5 MHz.
 
 ![Op-amp closed-loop output impedance](plots/zout.png)
 
-The op-amp's closed-loop output impedance at zero op-amp current and vout 1.5 V, at both bias levels, from the opamp_zout block bench on the schematics at the typical corner. The impedance rises with frequency from a few megahertz up to the loop crossover, and the output ripple is this impedance times the ripple current. Between 10 and 100 MHz the tracking bias lowers it by a factor of 3.0 to 3.4, for example from 18.4 to 5.6 ohm at 40 MHz (opamp_zout at typ under `make plots`, with the quiescent-bias pass added to the bench).
+The op-amp's closed-loop output impedance at zero op-amp current and vout 1.5 V, at both bias levels, from the opamp_zout block bench on the schematics at the typical corner. The impedance rises with frequency from a few megahertz up to the loop crossover, and the output ripple is this impedance times the ripple current. Between 10 and 100 MHz the tracking bias lowers it by a factor of 3.0 to 3.4, for example from 18.4 to 5.6 ohm at 40 MHz (`make plots` in a clean clone of commit dc47f97).
 
 ![Drawn op-amp and trim DAC](plots/layout.png)
 
