@@ -46,7 +46,7 @@ Before any circuit was drawn, the plan was checked by reading and hand calculati
      - The efficiency sweep at 1.2 V mean puts inp at 0.35 V, and at 1.7 V mean vout peaks at 2.2 V, outside the first plan's op-amp ranges.
      - risk to the model's sweeps
      - The op-amp is specified for inputs of 0.35 to 1.1 V and outputs of 0.7 to 2.2 V, and the model's block runs cover the same span.
-     - `make sweep-eff`, recorded in doc/sweep_eff.md (clean clone of commit dc47f97). The transistor checks at 10 ohm and a 1.2 V mean (vout 0.7 to 1.7 V) and at 30 ohm and a 1.7 V mean (1.2 to 2.2 V) gave 63.2 and 68.9% at typ, 0.7 and 0.3 points above the model. The op-amp's block runs of the model's fit are at vout 1.5 V only.
+     - `make sweep-eff`, recorded in doc/sweep_eff.md (clean clone of commit 3702d3d). The transistor checks at 10 ohm and a 1.2 V mean (vout 0.7 to 1.7 V) and at 30 ohm and a 1.7 V mean (1.2 to 2.2 V) gave 63.2 and 68.9% at typ, 0.7 and 0.3 points above the model. The op-amp's block runs of the model's fit are at vout 1.5 V only.
    * - 8
      - Fifteen envelope runs, three model runs, fault runs and 24 offset runs at 5 to 12 minutes each take CI to 35 to 50 minutes on 8 cores.
      - risk to the 30-minute aim

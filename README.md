@@ -36,35 +36,37 @@ The op-amp and trim DAC are drawn and simulated from their extracted layout (cap
 | Calibration logic bench cases, failures, unknown outputs | 200, 0, 0 | 301, 0, 0 | | | Icarus | met |
 | Logic routing violations, slack slow and fast (ns) | 0, 0, 0 | 0, 0.853, 0.065 | | | OpenROAD | met |
 | Op-amp and trim DAC DRC errors, LVS | 0, match | 0, match | | | Magic, netgen, KLayout | met |
-| Averaged model against transistors, efficiency (points) | at most 3 | @MT@ | @MS@ | @MF@ | model fitted from block runs, transistors with the op-amp extracted | met |
+| Averaged model against transistors, efficiency (points) | at most 3 | 0.40 | 0.38 | 0.69 | model fitted from block runs, transistors with the op-amp extracted | met |
 
 The offset rows give the worst sample at each corner. The switching frequency is 26 to 28.5 MHz in the 20 ohm runs and 18.5 to 23.5 MHz into 10 ohm, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. Over the 0.5 us before the sine, at tracking bias, the mean of vout - env is -1.6 to +4.9 mV and the trimmed offset 0.08 to 1.15 mV over the nominal and mismatch envelope runs. The body diode conducts for 0.23 to 0.38 ns per falling edge and 0.90 to 1.14 ns per rising edge. The tracking error is at most 30.7 mV at any corner, against a design target of 40 mV.
 
-The whole `.ci/run` took 32.3 minutes on this 8-core machine, over the 30-minute aim, with up to eight simulations running at once. Its slowest envelope run took 10.5 minutes under that load, against the plan's 6 minutes, and its 53 simulations took 182 minutes in all, each timed from its deck to the end of its log (the runs of the faults and of the drawn cells' configuration included). A second clean-clone run of the same circuit, after these figures were written in, took 34.1 minutes, with 12.0 minutes for its slowest envelope run and 200 minutes for its simulations. That sum sits at the 200-minute budget that keeps CI within its 120 minutes on two cores, so it stands in the pending list. The 15 envelope runs make up three quarters of it.
+The averaged model, fitted from block runs at each corner, gave 67.63, 69.67 and 65.19% on the test envelope at typ, slow and fast, against 68.04, 70.05 and 65.88% from the transistor run inside the same bench, so it agrees within 0.7 points against the specification's 3. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet.
+
+The whole `.ci/run` took 29.3 minutes on this 8-core machine, with up to eight simulations running at once. Its slowest envelope run took 8.6 minutes under that load, against the plan's 6 minutes, and each model bench took 9.1 to 9.3 minutes, most of it in its transistor envelope run. Its 56 simulations took 178 minutes in all, each timed from its deck to the end of its log (the runs of the faults and of the drawn cells' configuration included). Three earlier clean-clone runs without the model benches took 169 to 200 minutes. That sum sits close to the 200-minute budget that keeps CI within its 120 minutes on two cores, so it stands in the pending list. The 18 envelope runs make up most of it.
 
 The power devices' gates are overstressed. In each dead time the body diode of the NMOS pulls sw down to -1.5 to -2.0 V while the PMOS gate sits at vdd, so the PMOS sees up to 4.57 V from gate to drain at the typical corner and 4.98 V at the fast one, against the 3.3 V rating of the hv gate. The falling edge's dead time was cut to about 0.25 ns, and the rising edge's, about 1 ns, now sets the peak. At the fast corner the gates also see 3.6 V from gate to source while the switch is on, for the whole on time. The envelope bench prints the four peak gate voltages at every corner.
 
-Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
+Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. The halved diode also moves the model, because the op-amp's quiescent current is one of its fitted parameters. At the typical corner it raises the fitted op-amp supply at tracking bias from 4.90 to 8.34 mA, and the model's efficiency falls from 67.63 to 64.00% (`doc/model.md`). `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
 
-@PENDING@
+The only item left in `signoff/pending` is the sign-off runtime above, which is the project's own item and gates nothing.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, OpenVAF, Magic, netgen and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`. `make plots` also needs Python 3 with its venv module and access to PyPI, because it installs matplotlib into the build folder. `doc/datasheet.md` is the user guide of the IP, with the specification's rows at every corner, the efficiency sweep and the plots.
 
-Each target below was run once, in the order of the table, in a clean clone of commit dc47f97 with an empty HOME on the 8-core machine. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
+Each target below was run once, in the order of the table, in a clean clone of commit 3702d3d with an empty HOME on the 8-core machine. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
 
 | Target | What it does | What it printed |
 |---|---|---|
-| `make opamp-layout` | draws the op-amp and trim DAC in Magic | its make commands and no error, in 5 s |
-| `make opamp-pex` | checks the drawn cells against their schematics and extracts them, capacitance only, with the fingers merged for every bench | "wrote build/extracted/opamp.spice", the same for trim_dac, and one line for each merged netlist, in 11 s |
-| `make tb-typ` | the envelope bench at the typical corner, with the op-amp and trim DAC extracted | efficiency_pct = 68.04, tracking_mv = 25.08, switcher_share_pct = 96.30, cal_cycles = 26.0, trim_code = 31, switching_mhz = 28.5, in 537 s |
-| `make corners CORNER=slow` | the envelope bench at one corner with a mismatch sample (SEED=1 by default) | every figure of the bench, among them efficiency_pct = 69.88, tracking_mv = 21.00, cal_cycles = 26.0 and trim_code = 26, in 527 s |
-| `make cal CORNER=typ` | the calibration logic's Icarus bench, then the offset bench with the whole circuit | cases = 301, failures = 0, unknown_outputs = 0, then offset_mv = 0.47, offset_untrimmed_mv = 0.96 and trim_code = 30, in 83 s |
-| `make model CORNER=typ` | fits the averaged model from block runs at one corner, writes `build/model/CORNER/model.spice` and `params.csv`, and runs it once on the test envelope | one line for each of the 26 fitted parameters, then efficiency_model_pct = 67.634, tracking_model_mv = 24.85, switching_model_mhz = 31.14, in 80 s |
-| `make sweep-eff` | fits the model at typ, slow and fast, runs it over 10 to 30 ohm and means of 1.2 to 1.7 V, and runs three points on transistors at typ | one line for each of the 90 model points and the three checks, then "wrote doc/sweep_eff.md and build/sweep/sweep_eff.csv, 0 failures", in 555 s |
+| `make opamp-layout` | draws the op-amp and trim DAC in Magic | its make commands and no error, in 4 s |
+| `make opamp-pex` | checks the drawn cells against their schematics and extracts them, capacitance only, with the fingers merged for every bench | "wrote build/extracted/opamp.spice", the same for trim_dac, and one line for each merged netlist, in 9 s |
+| `make tb-typ` | the envelope bench at the typical corner, with the op-amp and trim DAC extracted | efficiency_pct = 68.04, tracking_mv = 25.09, switcher_share_pct = 96.30, cal_cycles = 26.0, trim_code = 31, switching_mhz = 28.5, in 495 s |
+| `make corners CORNER=slow` | the envelope bench at one corner with a mismatch sample (SEED=1 by default) | every figure of the bench, among them efficiency_pct = 69.88, tracking_mv = 21.00, cal_cycles = 26.0 and trim_code = 26, in 483 s |
+| `make cal CORNER=typ` | the calibration logic's Icarus bench, then the offset bench with the whole circuit | cases = 301, failures = 0, unknown_outputs = 0, then offset_mv = 0.47, offset_untrimmed_mv = 0.96 and trim_code = 30, in 72 s |
+| `make model CORNER=typ` | fits the averaged model from block runs at one corner, writes `build/model/CORNER/model.spice` and `params.csv`, and runs it once on the test envelope | one line for each of the 25 parameters, then efficiency_model_pct = 67.634, tracking_model_mv = 24.85, switching_model_mhz = 31.14, in 64 s |
+| `make sweep-eff` | fits the model at typ, slow and fast, runs it over 10 to 30 ohm and means of 1.2 to 1.7 V, and runs three points on transistors at typ | one line for each of the 90 model points and the three checks, then "wrote doc/sweep_eff.md and build/sweep/sweep_eff.csv, 0 failures", in 498 s |
 | `make test` | the project's own tests, then `signoff run` on each configuration in `signoff/` | what `.ci/run` prints, see Results |
-| `make plots` | runs the op-amp's output impedance bench at both bias levels, installs matplotlib and writes the four plots of `doc/plots/` from the runs above | the bench's figures, then "wrote doc/plots/NAME.png" for efficiency, envelope, zout and layout, in 31 s |
+| `make plots` | runs the op-amp's output impedance bench at both bias levels, installs matplotlib and writes the four plots of `doc/plots/` from the runs above | the bench's figures, then "wrote doc/plots/NAME.png" for efficiency, envelope, zout and layout, in 24 s |
 
 Other targets:
 

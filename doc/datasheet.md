@@ -76,7 +76,7 @@ The rows are written here by `make datasheet`.
 ## Efficiency against load and output level
 
 <!-- efficiency sweep: filled from the efficiency sweep record -->
-Efficiency in percent from the averaged model at the typical corner, for a 1 MHz sine envelope of 0.5 V amplitude about the mean in the first column. It comes from `make sweep-eff` on commit dc47f97, and doc/sweep_eff.md gives the slow and fast corners of the same run.
+Efficiency in percent from the averaged model at the typical corner, for a 1 MHz sine envelope of 0.5 V amplitude about the mean in the first column. It comes from `make sweep-eff` on commit 3702d3d, and doc/sweep_eff.md gives the slow and fast corners of the same run.
 
 | Mean (V) | 10 ohm | 15 ohm | 20 ohm | 25 ohm | 30 ohm |
 |---|---|---|---|---|---|
@@ -102,22 +102,22 @@ The op-amp and trim DAC are simulated from their extracted layout where it is ne
 
 `model/cavity_tracker_avg.va` is a Verilog-A model of the whole modulator for OpenVAF, with the inductor inside it. It averages the switcher over one switching cycle and abstracts the op-amp at both bias levels, and every loss is a parameter fitted from short block runs at the corner. Use it for long sweeps, for example of load and output level, where the transistor envelope bench takes too long. `make model CORNER=typ` writes its model card to `build/model/typ/model.spice`, and `benches/model/model_envelope.sp` shows how to instantiate it. doc/model.md gives its equations, its parameters at the three corners and its limits.
 
-@MODELAGREE@
+In the sign-off run that the rows table names, the model gave 67.63, 69.67 and 65.19% on the test envelope at typ, slow and fast, against 68.04, 70.05 and 65.88% on transistors, within 0.7 points at every corner against the specification's 3. Its switching frequency reads 9 to 13% above the transistors', so take the model's efficiency and tracking error, not its frequency.
 
 
 Each plot is written by `make plots` from the output of its own run, and its title names the source and the corner.
 
 ![Efficiency against load](plots/efficiency.png)
 
-Efficiency against the PA load at output means of 1.2, 1.5 and 1.7 V. The lines come from the averaged model at each corner, and the markers from the transistor spot checks of `make sweep-eff` in a clean clone of commit dc47f97. Points that failed in the sweep are counted at the foot of the plot and are not drawn.
+Efficiency against the PA load at output means of 1.2, 1.5 and 1.7 V. The lines come from the averaged model at each corner, and the markers from the transistor spot checks of `make sweep-eff` in a clean clone of commit 3702d3d. Points that failed in the sweep are counted at the foot of the plot and are not drawn.
 
 ![vout and env over one envelope period](plots/envelope.png)
 
-vout and env over one period of the test envelope (9.5 to 10.5 us) at the typical corner, from the envelope bench with the op-amp and trim DAC extracted. The ripple at about 28 MHz is the switcher's. The run behind the plot, `make tb-typ` in a clean clone of commit dc47f97, printed an efficiency of 68.0%, a tracking error of 25.1 mV and a switching frequency of 28.5 MHz.
+vout and env over one period of the test envelope (9.5 to 10.5 us) at the typical corner, from the envelope bench with the op-amp and trim DAC extracted. The ripple at about 28 MHz is the switcher's. The run behind the plot, `make tb-typ` in a clean clone of commit 3702d3d, printed an efficiency of 68.0%, a tracking error of 25.1 mV and a switching frequency of 28.5 MHz.
 
 ![Op-amp closed-loop output impedance](plots/zout.png)
 
-The op-amp's closed-loop output impedance at zero op-amp current and vout 1.5 V, at both bias levels, from the opamp_zout block bench on the schematics at the typical corner. The impedance rises with frequency from a few megahertz up to the loop crossover, and the output ripple is this impedance times the ripple current. Between 10 and 100 MHz the tracking bias lowers it by a factor of 3.0 to 3.4, for example from 18.4 to 5.6 ohm at 40 MHz (`make plots` in a clean clone of commit dc47f97).
+The op-amp's closed-loop output impedance at zero op-amp current and vout 1.5 V, at both bias levels, from the opamp_zout block bench on the schematics at the typical corner. The impedance rises with frequency from a few megahertz up to the loop crossover, and the output ripple is this impedance times the ripple current. Between 10 and 100 MHz the tracking bias lowers it by a factor of 3.0 to 3.4, for example from 18.4 to 5.6 ohm at 40 MHz (`make plots` in a clean clone of commit 3702d3d).
 
 ![Drawn op-amp and trim DAC](plots/layout.png)
 

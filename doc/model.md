@@ -60,7 +60,7 @@ The ripple at the output is the ripple current through the op-amp's output induc
 | r_p, r_n | power_ron | each switch on, 100 mA through it |
 | e_sw0, e_sw1, v_diode, t_diode, t_diode_rise, buffer part of t_on and t_off | power_fit: dead-time buffer, power stage, damper and level shifter switching the inductor at 27.8 MHz, at about 60 and 136 mA | loss per cycle less the conduction while a gate is fully on and less the body-diode energy, as a line in the current. The diode drop is its energy over its time and current, t_diode_rise is the diode's time while the buffer's input is high, and the delays run from the buffer's input to sw at half supply. |
 
-The fitted parameters of the three corners, from the fits of `make sweep-eff` in a clean clone of commit dc47f97:
+The fitted parameters of the three corners, from the fits of `make sweep-eff` in a clean clone of commit 3702d3d:
 
 | Parameter | Unit | typ | slow | fast |
 |---|---|---|---|---|
@@ -81,7 +81,15 @@ The fitted parameters of the three corners, from the fits of `make sweep-eff` in
 
 ## Agreement with the transistors
 
-@AGREEMENT@
+The sign-off bench `model` fits the model at the corner, runs it on the efficiency row's condition (a 1 MHz sine of 0.5 V amplitude about 1.5 V into 20 ohm), runs the transistor envelope bench once with the op-amp and trim DAC extracted, and prints model_error_pp, the difference of the two efficiencies in points. The specification allows 3 points at every corner. The figures below are from the sign-off run of the clean-clone `.ci/run` of commit 3a02a46, whose model and model bench are those of this revision.
+
+| Corner | Model (%) | Transistors (%) | model_error_pp | Switching, model and transistors (MHz) | Tracking, model and transistors (mV) |
+|---|---|---|---|---|---|
+| typ | 67.63 | 68.04 | 0.40 | 31.1, 28.5 | 24.9, 25.1 |
+| slow | 69.67 | 70.05 | 0.38 | 28.8, 26.5 | 21.1, 21.3 |
+| fast | 65.19 | 65.88 | 0.69 | 30.9, 27.5 | 30.8, 30.2 |
+
+The model reads low at every corner, by 0.4 to 0.7 points. The three transistor checks of the efficiency sweep, at 10 ohm and a 1.2 V mean, 20 ohm and 1.5 V and 30 ohm and 1.7 V, agree within 0.7 points as well (doc/sweep_eff.md).
 
 ## The fault that moves the model
 
@@ -98,6 +106,6 @@ The sign-off run catches the fault on the quiescent row, whose bench is short. T
 
 ## Limits of the model
 
-The model's switching frequency is 15 to 30% above the transistors', so its ripple current dI is below theirs by as much. The switching loss and the op-amp's ripple loss move in opposite directions with dI, so the efficiency error stays within a point. @FSW@
+The model's switching frequency is above the transistors', so its ripple current dI is below theirs by as much. The switching loss and the op-amp's ripple loss move in opposite directions with dI, which is why the efficiency still agrees within a point. After the rising edge's diode time was added to the ripple band (doc/notes/model-switching-frequency.md), the model runs 9 to 13% fast on the test envelope at the three corners and 25% fast at 10 ohm and a 1.2 V mean.
 
 The model has no temperature or supply dependence of its own. Each corner has its own fit, so use the fit of the corner that you simulate. The op-amp's block runs are at vout 1.5 V. The transistor checks of the efficiency sweep at means of 1.2 and 1.7 V (vout 0.7 to 2.2 V) show how well they carry over the op-amp's output range.

@@ -1,6 +1,6 @@
 # Efficiency sweep
 
-The averaged model was fitted from block runs at each corner and run with a 1 MHz sine envelope of 0.5 V amplitude. The tables give its efficiency in percent, and the last table puts three transistor runs at the typical corner beside it. This record was written by `make sweep-eff` (scripts/sweep_eff.tcl) on commit dc47f97.
+The averaged model was fitted from block runs at each corner and run with a 1 MHz sine envelope of 0.5 V amplitude. The tables give its efficiency in percent, and the last table puts three transistor runs at the typical corner beside it. This record was written by `make sweep-eff` (scripts/sweep_eff.tcl) on commit 3702d3d.
 
 ## Model, typ corner
 
