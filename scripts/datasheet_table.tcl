@@ -265,7 +265,7 @@ proc table_rows {config values} {
                     append figure ", 1 of $samples samples"
                 }
             } elseif {$count > 1} {
-                append figure ", worst of $count"
+                append figure ", worst of $count values"
             }
             set distance [margin $value $spec]
             if {$distance eq {}} {

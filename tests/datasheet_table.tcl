@@ -93,15 +93,15 @@ datasheet_expect $cells "Tracking slow" "at most 50" 20 +30 $transistors
 datasheet_expect $cells "Tracking fast" "at most 50" 45.5 +4.5 $transistors
 
 puts "datasheet table: worst sample in both orders"
-datasheet_expect $cells "Offset typ" "at most 1.5" "1.2, worst of 3" +0.3 $transistors
-datasheet_expect $cells "Offset slow" "at most 1.5" "1.7, worst of 3" -0.2 $transistors
+datasheet_expect $cells "Offset typ" "at most 1.5" "1.2, worst of 3 values" +0.3 $transistors
+datasheet_expect $cells "Offset slow" "at most 1.5" "1.7, worst of 3 values" -0.2 $transistors
 datasheet_check "offset has no fast line" [dict exists $cells "Offset fast"] 0
-datasheet_expect $cells "Margin typ" "at least 50" "60, worst of 2" +10 $transistors
-datasheet_expect $cells "Margin slow" "at least 50" "60, worst of 2" +10 $transistors
+datasheet_expect $cells "Margin typ" "at least 50" "60, worst of 2 values" +10 $transistors
+datasheet_expect $cells "Margin slow" "at least 50" "60, worst of 2 values" +10 $transistors
 datasheet_expect $cells "Margin fast" "at least 50" "45, 1 of 2 samples" -5 $transistors
 
 puts "datasheet table: printed rows, logic, model and drawn block"
-datasheet_expect $cells "Untrimmed typ" "printed, no limit, stretch" "6.25, worst of 3" "" $transistors
+datasheet_expect $cells "Untrimmed typ" "printed, no limit, stretch" "6.25, worst of 3 values" "" $transistors
 datasheet_expect $cells "Failures typ" "at most 0" 0 0 Icarus
 datasheet_expect $cells "Agreement typ" "at most 3" "not measured" "" "model against transistors"
 datasheet_expect $cells "Agreement fast" "at most 3" "not measured" "" "model against transistors"

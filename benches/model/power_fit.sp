@@ -74,10 +74,13 @@ let diode_rise_ns = 1e9*t_below_rise/4
 
 * delays from in to sw at half supply, one cycle in steady state
 let mid = vdd_v/2
+* Each search for sw starts 1 ns before its input edge, so a switch that follows at once is still found.
 meas tran t_in_rise when v(in)=mid rise=1 td=$&t_start
-meas tran t_sw_rise when v(sw)=mid rise=1 td=t_in_rise
 meas tran t_in_fall when v(in)=mid fall=1 td=t_in_rise
-meas tran t_sw_fall when v(sw)=mid fall=1 td=t_in_fall
+let t_from_rise = t_in_rise - 1n
+let t_from_fall = t_in_fall - 1n
+meas tran t_sw_rise when v(sw)=mid rise=1 td=t_from_rise
+meas tran t_sw_fall when v(sw)=mid fall=1 td=t_from_fall
 let delay_rise_ns = 1e9*(t_sw_rise - t_in_rise)
 let delay_fall_ns = 1e9*(t_sw_fall - t_in_fall)
 print loss_pj cond_pj diode_ns diode_rise_ns diode_pj il_ma delay_rise_ns delay_fall_ns

@@ -17,7 +17,7 @@ A two-stage Miller op-amp with a class-AB output sets the output voltage and sup
 
 ## Results
 
-The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run of this revision that `.ci/run` made in a clean clone on an 8-core machine (`signoff run signoff/cavity_tracker.toml`, with `signoff/opamp_core.toml` for the drawn cells). Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
+The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run that `.ci/run` made in a clean clone of commit 592adb4 on an 8-core machine (`signoff run signoff/cavity_tracker.toml`, with `signoff/opamp_core.toml` for the drawn cells). Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The offset rows give the worst sample at each corner. The switching frequency is
 
 The averaged model, fitted from block runs at each corner, gave 67.63, 69.67 and 65.19% on the test envelope at typ, slow and fast, against 68.04, 70.05 and 65.88% from the transistor run inside the same bench, so it agrees within 0.7 points against the specification's 3. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet.
 
-The whole `.ci/run` took 29.3 minutes on this 8-core machine, with up to eight simulations running at once. Its slowest envelope run took 8.6 minutes under that load, against the plan's 6 minutes, and each model bench took 9.1 to 9.3 minutes, most of it in its transistor envelope run. Its 56 simulations took 178 minutes in all, each timed from its deck to the end of its log (the runs of the faults and of the drawn cells' configuration included). Three earlier clean-clone runs without the model benches took 169 to 200 minutes. That sum sits close to the 200-minute budget that keeps CI within its 120 minutes on two cores, so it stands in the pending list. The 18 envelope runs make up most of it.
+The whole `.ci/run` took 36.2 minutes on this 8-core machine, over the 30-minute aim, with up to eight simulations running at once and other work beside it. Its slowest envelope run took 10.9 minutes under that load, against the plan's 6 minutes, and each model bench took 12.5 to 12.8 minutes, most of it in its transistor envelope run. Its 56 simulations took 218 minutes in all, each timed from its deck to the end of its log (the runs of the faults and of the drawn cells' configuration included). An earlier clean-clone run of commit 3a02a46, with the same benches and nothing else on the machine, took 29.3 minutes and 178 minutes of simulation. That sum is at or above the 200-minute budget that keeps CI within its 120 minutes on two cores, so it stands in the pending list. The 18 envelope runs make up most of it.
 
 The power devices' gates are overstressed. In each dead time the body diode of the NMOS pulls sw down to -1.5 to -2.0 V while the PMOS gate sits at vdd, so the PMOS sees up to 4.57 V from gate to drain at the typical corner and 4.98 V at the fast one, against the 3.3 V rating of the hv gate. The falling edge's dead time was cut to about 0.25 ns, and the rising edge's, about 1 ns, now sets the peak. At the fast corner the gates also see 3.6 V from gate to source while the switch is on, for the whole on time. The envelope bench prints the four peak gate voltages at every corner.
 

@@ -47,7 +47,7 @@ The ripple at the output is the ripple current through the op-amp's output induc
 
 ## Fit
 
-`scripts/model.tcl` runs four block decks from `benches/model/` at the corner and fits every parameter from their figures. `make model CORNER=typ` runs the fit alone and writes `build/model/CORNER/model.spice` (the model card) and `params.csv`, and then runs the model once on the test envelope. The drawn op-amp and trim DAC are taken from their merged extraction when `make opamp-pex` has written it, as in the row benches.
+`scripts/model.tcl` runs three block decks from `benches/model/` at the corner, five runs in all, and fits every parameter from their figures. `make model CORNER=typ` runs the fit alone and writes `build/model/CORNER/model.spice` (the model card) and `params.csv`, and then runs the model once on the test envelope. The drawn op-amp and trim DAC are taken from their merged extraction when `make opamp-pex` has written it, as in the row benches.
 
 | Parameters | Block run | How |
 |---|---|---|
@@ -58,7 +58,7 @@ The ripple at the output is the ripple current through the op-amp's output induc
 | r_fb, r_env | opamp_fit | divider currents at the operating point |
 | i_th_hi, i_th_lo, sense part of t_on and t_off | opamp_fit, tracking bias | the op-amp current at each comparator edge on a slow ramp, then the delay from the crossing of that threshold to the comparator edge on ramps at vout/L and (vdd - vout)/L |
 | r_p, r_n | power_ron | each switch on, 100 mA through it |
-| e_sw0, e_sw1, v_diode, t_diode, t_diode_rise, buffer part of t_on and t_off | power_fit: dead-time buffer, power stage, damper and level shifter switching the inductor at 27.8 MHz, at about 60 and 136 mA | loss per cycle less the conduction while a gate is fully on and less the body-diode energy, as a line in the current. The diode drop is its energy over its time and current, t_diode_rise is the diode's time while the buffer's input is high, and the delays run from the buffer's input to sw at half supply. |
+| e_sw0, e_sw1, v_diode, t_diode, t_diode_rise, buffer part of t_on and t_off | power_fit: dead-time buffer, power stage, damper and level shifter switching the inductor at 27.8 MHz, at about 60 and 136 mA | loss per cycle less the conduction while a gate is fully on and less the body-diode energy, as a line in the current. The diode drop is its energy over its time and current, t_diode_rise is the diode's time while the buffer's input is high, and the delays run from the buffer's input to sw at half supply. The supply is 0.1 ohm, as the envelope bench's battery, with 200 pF of ideal decoupling, so the switching energy holds the loss of the pulsed PMOS current in that 0.1 ohm (about 30 pJ at 136 mA). |
 
 The fitted parameters of the three corners, from the fits of `make sweep-eff` in a clean clone of commit 3702d3d:
 
@@ -81,7 +81,7 @@ The fitted parameters of the three corners, from the fits of `make sweep-eff` in
 
 ## Agreement with the transistors
 
-The sign-off bench `model` fits the model at the corner, runs it on the efficiency row's condition (a 1 MHz sine of 0.5 V amplitude about 1.5 V into 20 ohm), runs the transistor envelope bench once with the op-amp and trim DAC extracted, and prints model_error_pp, the difference of the two efficiencies in points. The specification allows 3 points at every corner. The figures below are from the sign-off run of the clean-clone `.ci/run` of commit 3a02a46, whose model and model bench are those of this revision.
+The sign-off bench `model` fits the model at the corner, runs it on the efficiency row's condition (a 1 MHz sine of 0.5 V amplitude about 1.5 V into 20 ohm), runs the transistor envelope bench once with the op-amp and trim DAC extracted, and prints model_error_pp, the difference of the two efficiencies in points. The specification allows 3 points at every corner. The figures below are from the sign-off run of the clean-clone `.ci/run` of commit 592adb4.
 
 | Corner | Model (%) | Transistors (%) | model_error_pp | Switching, model and transistors (MHz) | Tracking, model and transistors (mV) |
 |---|---|---|---|---|---|
