@@ -81,14 +81,17 @@ proc run_folder {folder} {
     spit [file join $folder .spiceinit] $init
 }
 
-# Run a bench deck with the corner's header and cells, and return its figures
-proc run_deck {name deck params {with_cells 1}} {
+# Write a bench deck into a run folder, with the corner's header and cells
+# Each edit is a piece of text that the deck must hold and its replacement.
+proc write_deck {folder deck params {with_cells 1} {edits {}}} {
     global root
-    set base [setting SIGNOFF_DIR]
-    set folder [file join $base $name]
-    run_folder $folder
-    set text [slurp [file join $root $deck]]
-    set text [set_params $text $params]
+    set text [set_params [slurp [file join $root $deck]] $params]
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "$deck has no \"$from\""
+        }
+        set text [string map [list $from $to] $text]
+    }
     set title [lindex [split $text \n] 0]
     set body [join [lrange [split $text \n] 1 end] \n]
     set body [string map [list {$ROOT} $root] $body]
@@ -98,8 +101,15 @@ proc run_deck {name deck params {with_cells 1}} {
     }
     spit [file join $folder deck.sp] "$head$body"
     if {[regexp -line {^\.include model\.spice$} $body]} {
-        file copy [file join $base model.spice] [file join $folder model.spice]
+        file copy [file join [setting SIGNOFF_DIR] model.spice] [file join $folder model.spice]
     }
+}
+
+# Run a bench deck with the corner's header and cells, and return its figures
+proc run_deck {name deck params {with_cells 1}} {
+    set folder [file join [setting SIGNOFF_DIR] $name]
+    run_folder $folder
+    write_deck $folder $deck $params $with_cells
     puts stderr "running $name"
     set status [catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp > run.log 2>&1} sh $folder}]
     set log [slurp [file join $folder run.log]]

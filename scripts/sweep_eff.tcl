@@ -24,7 +24,7 @@ proc tree_name {} {
 
 # Start the transistor checks at typ, each in its own folder
 proc start_checks {} {
-    global checks sweep_dir env
+    global checks
     setup_corner typ $::build [file join $::build sweep transistors]
     set folders {}
     foreach check $checks {
@@ -32,14 +32,7 @@ proc start_checks {} {
         set name "transistors_${load}ohm_${mean}v"
         set folder [file join [setting SIGNOFF_DIR] $name]
         run_folder $folder
-        set text [set_params [slurp [file join $::root benches envelope.sp]] [list rload $load]]
-        if {[string first "sin(1.5 0.5 " $text] < 0} {
-            error "benches/envelope.sp has no sine about 1.5 V"
-        }
-        set text [string map [list "sin(1.5 0.5 " "sin($mean 0.5 "] $text]
-        set lines [split $text \n]
-        set body [string map [list {$ROOT} $::root] [join [lrange $lines 1 end] \n]]
-        spit [file join $folder deck.sp] "[lindex $lines 0]\n.include [setting SIGNOFF_HEADER]\n.include [setting SIGNOFF_NETLIST]\n$body"
+        write_deck $folder benches/envelope.sp [list rload $load] 1 [list "sin(1.5 0.5 " "sin($mean 0.5 "]
         file delete [file join $folder status]
         exec sh -c {cd "$1" && { ngspice -b deck.sp > run.log 2>&1; echo $? > status; }} sh $folder &
         puts "started transistor check $load ohm, $mean V mean, in $folder"

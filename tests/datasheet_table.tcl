@@ -107,19 +107,24 @@ datasheet_expect $cells "Agreement typ" "at most 3" "not measured" "" "model aga
 datasheet_expect $cells "Agreement fast" "at most 3" "not measured" "" "model against transistors"
 datasheet_expect $cells "Trim typ" "at least 20" 23.25 +3.25 "extracted layout"
 
+# Expect the generator to fail, name the culprit where a pattern is given, and leave the document
+proc datasheet_expect_failure {what folder pairs {named ""}} {
+    global untouched
+    lassign [datasheet_run $folder "test run" $pairs] status text output
+    datasheet_check "$what exit" [expr {$status != 0}] 1
+    if {$named ne ""} {
+        datasheet_check "$what named" [string match $named $output] 1
+    }
+    datasheet_check "$what leaves the document" [expr {$text eq $untouched}] 1
+}
+
 puts "datasheet table: a missing values file must fail"
-set missing [list [file join $cases limits.toml] [file join $work no_values.csv]]
-lassign [datasheet_run [file join $work missing] "test run" $missing] status text output
-datasheet_check "missing file exit" [expr {$status != 0}] 1
-datasheet_check "missing file named" [string match "*no_values.csv*" $output] 1
-datasheet_check "missing file leaves the document" [expr {$text eq $untouched}] 1
+datasheet_expect_failure "missing file" [file join $work missing] \
+    [list [file join $cases limits.toml] [file join $work no_values.csv]] "*no_values.csv*"
 
 puts "datasheet table: a garbled line must fail"
-set garbled [list [file join $cases limits.toml] [file join $cases values_garbled.csv]]
-lassign [datasheet_run [file join $work garbled] "test run" $garbled] status text output
-datasheet_check "garbled line exit" [expr {$status != 0}] 1
-datasheet_check "garbled line named" [string match "*values_garbled.csv:3:*" $output] 1
-datasheet_check "garbled line leaves the document" [expr {$text eq $untouched}] 1
+datasheet_expect_failure "garbled line" [file join $work garbled] \
+    [list [file join $cases limits.toml] [file join $cases values_garbled.csv]] "*values_garbled.csv:3:*"
 
 # Write a values file with one changed line
 proc datasheet_variant {folder name line} {
@@ -144,10 +149,7 @@ set variants {
 }
 foreach {name line} $variants {
     set path [datasheet_variant [file join $work variants] $name.csv $line]
-    set pairs_variant [list [file join $cases limits.toml] $path]
-    lassign [datasheet_run [file join $work $name] "test run" $pairs_variant] status text output
-    datasheet_check "$name exit" [expr {$status != 0}] 1
-    datasheet_check "$name leaves the document" [expr {$text eq $untouched}] 1
+    datasheet_expect_failure $name [file join $work $name] [list [file join $cases limits.toml] $path]
 }
 
 puts "datasheet table: a document without markers must fail"
