@@ -62,13 +62,15 @@ sim: logic
 	cd $$run && ngspice -b deck.sp > run.log 2>&1; status=$$?; \
 	grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status
 
-# Every block bench, the loop and the noise bench at the sign-off corners and the crossings
+# Every block bench, the loop, the noise and the envelope bench at the sign-off corners and the crossings
+# JOBS=8 runs eight benches at a time; the envelope runs take about six minutes each.
 CROSSINGS := typ slow fast slow_hot fast_hot_low fast_cold slow_bcs fast_wcs
-CROSSING_BENCHES := $(BLOCK_BENCHES) loop noise
+CROSSING_BENCHES := $(BLOCK_BENCHES) loop noise envelope
+JOBS ?= 1
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing.$(corner).$(bench)))
 
 crossings: netlist logic
-	@$(MAKE) --no-print-directory -k $(CROSSING_RUNS); \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) $(CROSSING_RUNS); \
 	tclsh scripts/crossings.tcl $(BUILD)/runs doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
 
 crossing.%:
@@ -76,12 +78,42 @@ crossing.%:
 	  || echo "$(word 3,$(subst ., ,$@)) at $(word 2,$(subst ., ,$@)) failed"
 
 # Envelope bench at typical
+# The cells' source is taken from the sim recipe's own "extracted CELL" lines, so that both always agree.
+# A shell loop reads them, because mawk buffers a pipe and would hold every line to the end of the run.
+TB_TYP_FIGURES := efficiency_pct|tracking_mv|switcher_share_pct|switching_mhz|cal_cycles|trim_code
 tb-typ: all
-	@$(MAKE) --no-print-directory sim BENCH=envelope CORNER=typ | grep -E 'efficiency_pct|tracking_mv|switcher_share_pct|switching_mhz|cal_cycles|trim_code'
+	@echo "tb-typ runs the envelope bench at typ for about eight minutes, its log is $(BUILD)/runs/envelope_typ/run.log"
+	@$(MAKE) --no-print-directory sim BENCH=envelope CORNER=typ 2>&1 | { missing=1; extracted=; \
+	  while IFS= read -r line; do \
+	    case "$$line" in \
+	      "extracted "*) extracted="$$extracted $${line#extracted }";; \
+	      "running "*) printf '%s\n' "$$line"; \
+	        for cell in $(DRAWN_CELLS); do \
+	          case " $$extracted " in \
+	            *" $$cell "*) echo "$$cell from its extracted layout, build/merged/$$cell.spice";; \
+	            *) echo "$$cell from its schematic";; \
+	          esac; \
+	        done;; \
+	      *) if printf '%s\n' "$$line" | grep -Eq '^($(TB_TYP_FIGURES)) *='; then printf '%s\n' "$$line"; missing=0; \
+	         elif ! printf '%s\n' "$$line" | grep -Eq '^[a-z_0-9]+ *= *[-+0-9.eE]+'; then printf '%s\n' "$$line"; fi;; \
+	    esac; \
+	  done; exit $$missing; }
 
 # Envelope bench at one corner with a mismatch sample
 corners: all
 	@$(MAKE) --no-print-directory sim BENCH=envelope CORNER=$(CORNER) SEED=$(or $(SEED),1)
+
+# Offset bench over mismatch samples, two at a time, recorded in doc/offset_stats.md
+OFFSET_SEEDS ?= $(shell seq 1 30)
+.PHONY: offset-stats
+offset-stats: netlist logic
+	@[ -n "$(RUN)" ] || { echo 'name the run, for example make offset-stats RUN="a run of the working tree of 2026-12-21 on the 8-core machine"'; exit 1; }
+	@$(MAKE) --no-print-directory -j2 $(OFFSET_SEEDS:%=offset-seed.%)
+	tclsh scripts/offset_stats.tcl $(BUILD)/runs $(CORNER) "$(OFFSET_SEEDS)" doc/offset_stats.md "$(RUN)"
+
+offset-seed.%:
+	@$(MAKE) --no-print-directory sim BENCH=offset CORNER=$(CORNER) SEED=$* > /dev/null 2>&1 \
+	  && echo "offset at $(CORNER), seed $* done" || echo "offset at $(CORNER), seed $* failed"
 
 # Calibration logic through the OpenROAD flow
 flow:
@@ -99,11 +131,22 @@ opamp-layout: netlist
 
 # Check the drawn cells against their schematics and extract them, capacitance only
 # The fingers of each extracted transistor are merged, for a tenfold faster simulation.
+# signoff reads the layout from build/layout under the folder it runs in, so another BUILD runs it
+# in a folder of its own that links that BUILD's layout there.
+PEX_ROOT := $(abspath $(BUILD))/pex_root
 opamp-pex: opamp-layout
+ifeq ($(abspath $(BUILD)),$(CURDIR)/build)
 	signoff extract signoff/opamp_core.toml $(DRAWN_CELLS)
-	@mkdir -p build/merged
+else
+	@rm -rf $(PEX_ROOT); mkdir -p $(PEX_ROOT)/signoff $(PEX_ROOT)/build
+	@ln -s $(CURDIR)/signoff/opamp_core.toml $(PEX_ROOT)/signoff/
+	@ln -s $(abspath $(BUILD))/layout $(PEX_ROOT)/build/layout
+	cd $(PEX_ROOT) && signoff extract signoff/opamp_core.toml -D netlist=$(abspath $(BUILD))/netlist \
+	  --to $(abspath $(BUILD))/extracted --out $(abspath $(BUILD))/signoff/opamp_core $(DRAWN_CELLS)
+endif
+	@mkdir -p $(BUILD)/merged
 	@for cell in $(DRAWN_CELLS); do \
-	  tclsh scripts/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/$$cell.spice $(BUILD)/netlist/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
 	done
 
 # Project tests, then sign-off of every configuration
@@ -136,6 +179,12 @@ model: netlist logic
 # Sweep the model over load and output level at three corners, with transistor checks at typ
 sweep-eff: netlist logic
 	tclsh scripts/sweep_eff.tcl $(BUILD)
+
+# Sweep the op-amp's tracking currents, the switch width and the hysteresis band on the model at three corners
+.PHONY: sweep-design
+sweep-design: netlist logic
+	tclsh scripts/sweep_design.tcl $(BUILD)
+
 # Datasheet plots and rows
 # make plots reads the runs of the same BUILD: make tb-typ for the envelope, make sweep-eff for the
 # efficiency and make opamp-layout for the drawn core. It runs the output impedance bench itself.

@@ -2,6 +2,7 @@ envelope tracking bench
 
 .param rload=20 fenv=1e6
 .csparam load_ohm={rload}
+.csparam vdd_corner={vdd}
 .model cal_sar_cosim d_cosim simulation="ivlng" delay=0.5n sim_args=["$ROOT/build/cal_sar.vvp"]
 
 * Supplies, 1 us ramp, 0.1 ohm source resistance
@@ -12,16 +13,17 @@ rdig digs vdig 0.1
 iref bat iref 10u
 
 * Clock, reset and enable through 50 ohm with 1 ns edges
+* en_sw falls at the second peak of the 1 MHz envelope, so the run ends with a stop at 2 V.
 vclk clks 0 pulse(0 {vdig} 0 1n 1n 124n 250n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 1.5u 0 1.501u {vdig})
 rrst rsts rst_n 50
-ven ens 0 pwl(0 0 1u {vdig})
+ven ens 0 pwl(0 0 1u {vdig} 9.75u {vdig} 9.751u 0)
 ren ens en_sw 50
 
-* Envelope, sine from 9 us
+* Envelope, sine from 8.5 us
 * The mean is written as a number, because a .param mean stopped the slow 10 ohm run.
-venv envs 0 sin(1.5 0.5 {fenv} 9u)
+venv envs 0 sin(1.5 0.5 {fenv} 8.5u)
 renv envs env 50
 
 xdut vdd 0 vdig iref clk rst_n en_sw env vout sw done cavity_tracker
@@ -34,16 +36,31 @@ rload vout 0 {rload}
 .include $ROOT/spice/cavity_tracker_core.spice
 .include $ROOT/spice/cavity_tracker.spice
 
-.tran 0.2n 11.5u 0 10n
-.save v(vdd) v(bat) i(vbat) v(digs) i(vdigs) v(vout) v(env) v(envs) i(venv) i(lbuck) v(sw) v(done)
+.tran 0.2n 10u 0 10n
+.save v(vdd) v(bat) i(vbat) v(digs) i(vdigs) v(vout) v(env) v(envs) i(venv) i(lbuck) v(sw) v(lx) v(done)
 + v(rst_n) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 + v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.cmp)
++ @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ids] @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[vds]
++ @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ijd] @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ijs]
++ @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ids] @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[vds]
++ @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ijd] @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ijs]
++ @n.xdut.xcore.xdeadtime.xmpp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xdeadtime.xmpn3.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xbias.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm2.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xbias.xm3.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm4.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm6.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xopamp.xm7.nsg13_hv_pmos[ids] @n.xdut.xcore.xopamp.xm8.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xopamp.xm2.nsg13_hv_pmos[ids] @n.xdut.xcore.xopamp.xm32.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xopamp.xm30.nsg13_hv_pmos[ids] @n.xdut.xcore.xopamp.xm9.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xopamp.xm12.nsg13_hv_pmos[ids] @n.xdut.xcore.xopamp.xm35.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xopamp.xm13.nsg13_hv_pmos[ids] @n.xdut.xcore.xopamp.xm36.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xopamp.xm18.nsg13_hv_pmos[ids]
 
 .control
 set num_threads=1
 run
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/envelope.ctl
+source $ROOT/benches/measure/losses.ctl
 wrdata envelope_wave.txt v(env) v(vout)
 .endc
 .end

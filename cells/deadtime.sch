@@ -4,221 +4,567 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 0 -1200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 80 -1200 0 0 {name=p2 lab=vss}
-C {ipin.sym} 160 -1200 0 0 {name=p3 lab=in}
-C {ipin.sym} 240 -1200 0 0 {name=p4 lab=en}
-C {ipin.sym} 320 -1200 0 0 {name=p5 lab=sw}
-C {opin.sym} 400 -1200 0 0 {name=p6 lab=gp}
-C {opin.sym} 480 -1200 0 0 {name=p7 lab=gn}
-T {input and enable} 0 -1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -800 0 0 {name=MPI l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -830 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 280 -800 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 320 -770 0 0 {name=l3 lab=inb}
-C {lab_pin.sym} 320 -800 0 0 {name=l4 lab=vdd}
-T {15 fF on the comparator} 360.0 -755.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -600 0 0 {name=MNI l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -630 0 0 {name=l5 lab=inb}
-C {lab_pin.sym} 280 -600 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 320 -570 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -800 0 0 {name=MPE l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -830 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 880 -800 0 0 {name=l10 lab=en}
-C {lab_pin.sym} 920 -770 0 0 {name=l11 lab=enb}
-C {lab_pin.sym} 920 -800 0 0 {name=l12 lab=vdd}
-T {en buffered, gate kicks stay off the shifter} 960.0 -755.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -600 0 0 {name=MNE l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -630 0 0 {name=l13 lab=enb}
-C {lab_pin.sym} 880 -600 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 920 -570 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 920 -600 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -800 0 0 {name=MPE2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -830 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 1480 -800 0 0 {name=l18 lab=enb}
-C {lab_pin.sym} 1520 -770 0 0 {name=l19 lab=enbuf}
-C {lab_pin.sym} 1520 -800 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -600 0 0 {name=MNE2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -630 0 0 {name=l21 lab=enbuf}
-C {lab_pin.sym} 1480 -600 0 0 {name=l22 lab=enb}
-C {lab_pin.sym} 1520 -570 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1520 -600 0 0 {name=l24 lab=vss}
-T {PMOS turn-on gate, waits for gn low} 0 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPX1 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l26 lab=inb}
-C {lab_pin.sym} 320 30 0 0 {name=l27 lab=xp1}
-C {lab_pin.sym} 320 0 0 0 {name=l28 lab=vdd}
-T {stack of three, 12 um each} 360.0 45.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=MPX2 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 0 {name=l29 lab=xp1}
-C {lab_pin.sym} 280 200 0 0 {name=l30 lab=enb}
-C {lab_pin.sym} 320 230 0 0 {name=l31 lab=xp2}
-C {lab_pin.sym} 320 200 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MPX3 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l33 lab=xp2}
-C {lab_pin.sym} 280 400 0 0 {name=l34 lab=gn}
-C {lab_pin.sym} 320 430 0 0 {name=l35 lab=xp}
-C {lab_pin.sym} 320 400 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNX1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l37 lab=xp}
-C {lab_pin.sym} 880 0 0 0 {name=l38 lab=inb}
-C {lab_pin.sym} 920 30 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MNX2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 170 0 0 {name=l41 lab=xp}
-C {lab_pin.sym} 880 200 0 0 {name=l42 lab=enb}
-C {lab_pin.sym} 920 230 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 920 200 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=MNX3 l=0.6u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 370 0 0 {name=l45 lab=xp}
-C {lab_pin.sym} 880 400 0 0 {name=l46 lab=gn}
-C {lab_pin.sym} 920 430 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 920 400 0 0 {name=l48 lab=vss}
-T {strong sense device, threshold near the power NMOS Vth} 960.0 445.0 0 0 0.2 0.2 {}
-T {PMOS gate driver, taper 5} 0 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 800 0 0 {name=MPP1 l=0.5u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 280 800 0 0 {name=l50 lab=xp}
-C {lab_pin.sym} 320 830 0 0 {name=l51 lab=p1}
-C {lab_pin.sym} 320 800 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MNP1 l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l53 lab=p1}
-C {lab_pin.sym} 280 1000 0 0 {name=l54 lab=xp}
-C {lab_pin.sym} 320 1030 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 320 1000 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 800 0 0 {name=MPP2 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 770 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 880 800 0 0 {name=l58 lab=p1}
-C {lab_pin.sym} 920 830 0 0 {name=l59 lab=p2}
-C {lab_pin.sym} 920 800 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MNP2 l=0.6u w=45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l61 lab=p2}
-C {lab_pin.sym} 880 1000 0 0 {name=l62 lab=p1}
-C {lab_pin.sym} 920 1030 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 920 1000 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=MPP3 l=0.5u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 1480 800 0 0 {name=l66 lab=p2}
-C {lab_pin.sym} 1520 830 0 0 {name=l67 lab=gp}
-C {lab_pin.sym} 1520 800 0 0 {name=l68 lab=vdd}
-T {edges of 0.5 ns into 8 pF at 3.0 V cold} 1560.0 845.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=MNP3 l=0.6u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {240 um, holds the PMOS turn-on edge under 0.5 ns with the gp sense on gp} 1560.0 1045.0 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 970 0 0 {name=l69 lab=gp}
-C {lab_pin.sym} 1480 1000 0 0 {name=l70 lab=p2}
-C {lab_pin.sym} 1520 1030 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1520 1000 0 0 {name=l72 lab=vss}
-T {NMOS arming, in low and en high} 2100 -1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -800 0 0 {name=MPR1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -830 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 2380 -800 0 0 {name=l74 lab=inb}
-C {lab_pin.sym} 2420 -770 0 0 {name=l75 lab=armb}
-C {lab_pin.sym} 2420 -800 0 0 {name=l76 lab=vdd}
-T {off the timing path, arms about 0.7 ns before gp rises} 2460.0 -755.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -800 0 0 {name=MPR2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -830 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 2980 -800 0 0 {name=l78 lab=enbuf}
-C {lab_pin.sym} 3020 -770 0 0 {name=l79 lab=armb}
-C {lab_pin.sym} 3020 -800 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -600 0 0 {name=MNR1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -630 0 0 {name=l81 lab=armb}
-C {lab_pin.sym} 2380 -600 0 0 {name=l82 lab=inb}
-C {lab_pin.sym} 2420 -570 0 0 {name=l83 lab=ar1}
-C {lab_pin.sym} 2420 -600 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -600 0 0 {name=MNR2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -630 0 0 {name=l85 lab=ar1}
-C {lab_pin.sym} 2980 -600 0 0 {name=l86 lab=enbuf}
-C {lab_pin.sym} 3020 -570 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 3020 -600 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -800 0 0 {name=MPR3 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -830 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 3580 -800 0 0 {name=l90 lab=armb}
-C {lab_pin.sym} 3620 -770 0 0 {name=l91 lab=armed}
-C {lab_pin.sym} 3620 -800 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -600 0 0 {name=MNR3 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -630 0 0 {name=l93 lab=armed}
-C {lab_pin.sym} 3580 -600 0 0 {name=l94 lab=armb}
-C {lab_pin.sym} 3620 -570 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 3620 -600 0 0 {name=l96 lab=vss}
-T {drives 96 um of arm device} 3660.0 -555.0 0 0 0.2 0.2 {}
-T {switch node sense, high below a third of vdd} 4300 -1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 4400 -800 0 0 {name=R1 w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4400 -830 0 0 {name=l97 lab=sw}
-C {lab_pin.sym} 4400 -770 0 0 {name=l98 lab=sws}
-T {2 kohm into the clamps, so sws stays above -1.2 V while sw is at -1.7 V} 4440.0 -755.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -400 0 0 {name=MCN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 -430 0 0 {name=l99 lab=sws}
-C {lab_pin.sym} 4380 -400 0 0 {name=l100 lab=vss}
-C {lab_pin.sym} 4420 -370 0 0 {name=l101 lab=vss}
-C {lab_pin.sym} 4420 -400 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -200 0 0 {name=MCP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4420 -230 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 4380 -200 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 4420 -170 0 0 {name=l105 lab=sws}
-C {lab_pin.sym} 4420 -200 0 0 {name=l106 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -800 0 0 {name=MPS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 -830 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 4980 -800 0 0 {name=l108 lab=sws}
-C {lab_pin.sym} 5020 -770 0 0 {name=l109 lab=swl}
-C {lab_pin.sym} 5020 -800 0 0 {name=l110 lab=vdd}
-T {1 um against 4 um, trips at 1.06 to 1.15 V over the corners} 5060.0 -755.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -800 0 0 {name=MPSE l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 -830 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 5580 -800 0 0 {name=l112 lab=enbuf}
-C {lab_pin.sym} 5620 -770 0 0 {name=l113 lab=swl}
-C {lab_pin.sym} 5620 -800 0 0 {name=l114 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -600 0 0 {name=MNS l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 -630 0 0 {name=l115 lab=swl}
-C {lab_pin.sym} 4980 -600 0 0 {name=l116 lab=sws}
-C {lab_pin.sym} 5020 -570 0 0 {name=l117 lab=sw1}
-C {lab_pin.sym} 5020 -600 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -600 0 0 {name=MNSE l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 -630 0 0 {name=l119 lab=sw1}
-C {lab_pin.sym} 5580 -600 0 0 {name=l120 lab=enbuf}
-C {lab_pin.sym} 5620 -570 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 5620 -600 0 0 {name=l122 lab=vss}
-T {off while disabled, when sw sits at vout} 5660.0 -555.0 0 0 0.2 0.2 {}
-T {NMOS turn-on gate, gp past its trip or sw low} 2100 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPA l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 2380 0 0 0 {name=l124 lab=armed}
-C {lab_pin.sym} 2420 30 0 0 {name=l125 lab=n2}
-C {lab_pin.sym} 2420 0 0 0 {name=l126 lab=vdd}
-T {lifts n2 once the arm drops, which turns the NMOS off} 2460.0 45.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MPG l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 2980 0 0 0 {name=l128 lab=gp}
-C {lab_pin.sym} 3020 30 0 0 {name=l129 lab=n2}
-C {lab_pin.sym} 3020 0 0 0 {name=l130 lab=vdd}
-T {240 um against 36 um, trips at gp near vdd - 1.4 V} 3060.0 45.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MNG l=0.6u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 170 0 0 {name=l131 lab=n2}
-C {lab_pin.sym} 2980 200 0 0 {name=l132 lab=gp}
-C {lab_pin.sym} 3020 230 0 0 {name=l133 lab=k}
-C {lab_pin.sym} 3020 200 0 0 {name=l134 lab=vss}
-T {n2 and gn edges add 0.25 ns, so gn rises after gp passes vdd - 0.5 V} 3060.0 245.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=MNW l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 170 0 0 {name=l135 lab=n2}
-C {lab_pin.sym} 3580 200 0 0 {name=l136 lab=swl}
-C {lab_pin.sym} 3620 230 0 0 {name=l137 lab=k}
-C {lab_pin.sym} 3620 200 0 0 {name=l138 lab=vss}
-T {backstop, weak against MPG while gp is low} 3660.0 245.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 400 0 0 {name=MNA l=0.6u w=96u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 370 0 0 {name=l139 lab=k}
-C {lab_pin.sym} 2980 400 0 0 {name=l140 lab=armed}
-C {lab_pin.sym} 3020 430 0 0 {name=l141 lab=vss}
-C {lab_pin.sym} 3020 400 0 0 {name=l142 lab=vss}
-T {NMOS gate driver} 2100 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 800 0 0 {name=MPN3 l=0.5u w=340u ng=34 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 770 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 3580 800 0 0 {name=l144 lab=n2}
-C {lab_pin.sym} 3620 830 0 0 {name=l145 lab=gn}
-C {lab_pin.sym} 3620 800 0 0 {name=l146 lab=vdd}
-T {edges of 0.5 ns into 4.5 pF at 3.0 V cold, NMOS holds gn under sw edges} 3660.0 845.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1000 0 0 {name=MNN3 l=0.6u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 970 0 0 {name=l147 lab=gn}
-C {lab_pin.sym} 3580 1000 0 0 {name=l148 lab=n2}
-C {lab_pin.sym} 3620 1030 0 0 {name=l149 lab=vss}
-C {lab_pin.sym} 3620 1000 0 0 {name=l150 lab=vss}
+C {iopin.sym} 0 -1400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 80 -1400 0 0 {name=p2 lab=vss}
+C {ipin.sym} 160 -1400 0 0 {name=p3 lab=in}
+C {ipin.sym} 240 -1400 0 0 {name=p4 lab=en}
+C {ipin.sym} 320 -1400 0 0 {name=p5 lab=sw}
+C {opin.sym} 400 -1400 0 0 {name=p6 lab=gp}
+C {opin.sym} 480 -1400 0 0 {name=p7 lab=gn}
+T {input and enable} 0 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -1100 0 0 {name=MPI l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -1070 0 0 {name=l1 lab=inb}
+C {lab_pin.sym} 120 -1130 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 80 -1100 0 0 {name=l3 lab=in}
+C {lab_pin.sym} 120 -1100 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -900 0 0 {name=MNI l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -930 0 0 {name=l5 lab=inb}
+C {lab_pin.sym} 120 -870 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 80 -900 0 0 {name=l7 lab=in}
+C {lab_pin.sym} 120 -900 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -700 0 0 {name=MPE l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -670 0 0 {name=l9 lab=enb}
+C {lab_pin.sym} 120 -730 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 80 -700 0 0 {name=l11 lab=en}
+C {lab_pin.sym} 120 -700 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -500 0 0 {name=MNE l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -530 0 0 {name=l13 lab=enb}
+C {lab_pin.sym} 120 -470 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 80 -500 0 0 {name=l15 lab=en}
+C {lab_pin.sym} 120 -500 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MPE2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -270 0 0 {name=l17 lab=enbuf}
+C {lab_pin.sym} 120 -330 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 80 -300 0 0 {name=l19 lab=enb}
+C {lab_pin.sym} 120 -300 0 0 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=MNE2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 0 {name=l21 lab=enbuf}
+C {lab_pin.sym} 120 -70 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 80 -100 0 0 {name=l23 lab=enb}
+C {lab_pin.sym} 120 -100 0 0 {name=l24 lab=vss}
+T {en buffered, gate kicks stay off the shifter} 160.0 -55.0 0 0 0.2 0.2 {}
+T {PMOS command, in and en} 600 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -1100 0 0 {name=MPX1 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -1070 0 0 {name=l25 lab=xp1}
+C {lab_pin.sym} 720 -1130 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 680 -1100 0 0 {name=l27 lab=inb}
+C {lab_pin.sym} 720 -1100 0 0 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -900 0 0 {name=MPX2 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -870 0 0 {name=l29 lab=xp}
+C {lab_pin.sym} 720 -930 0 0 {name=l30 lab=xp1}
+C {lab_pin.sym} 680 -900 0 0 {name=l31 lab=enb}
+C {lab_pin.sym} 720 -900 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -700 0 0 {name=MNX1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -730 0 0 {name=l33 lab=xp}
+C {lab_pin.sym} 720 -670 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 680 -700 0 0 {name=l35 lab=inb}
+C {lab_pin.sym} 720 -700 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -500 0 0 {name=MNX2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -530 0 0 {name=l37 lab=xp}
+C {lab_pin.sym} 720 -470 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 680 -500 0 0 {name=l39 lab=enb}
+C {lab_pin.sym} 720 -500 0 0 {name=l40 lab=vss}
+T {starved turn-on stage} 1200 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -1100 0 0 {name=MPP1 l=0.5u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -1070 0 0 {name=l41 lab=p1}
+C {lab_pin.sym} 1320 -1130 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 1280 -1100 0 0 {name=l43 lab=xp}
+C {lab_pin.sym} 1320 -1100 0 0 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -900 0 0 {name=MNP1 l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -930 0 0 {name=l45 lab=p1}
+C {lab_pin.sym} 1320 -870 0 0 {name=l46 lab=pv}
+C {lab_pin.sym} 1280 -900 0 0 {name=l47 lab=xp}
+C {lab_pin.sym} 1320 -900 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -700 0 0 {name=MNV l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -730 0 0 {name=l49 lab=pv}
+C {lab_pin.sym} 1320 -670 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1280 -700 0 0 {name=l51 lab=vctl}
+C {lab_pin.sym} 1320 -700 0 0 {name=l52 lab=vss}
+T {vctl sets the fall of p1, 0.2 to 2 ns over its range} 1360.0 -655.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -500 0 0 {name=MNVB l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -530 0 0 {name=l53 lab=pv}
+C {lab_pin.sym} 1320 -470 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1280 -500 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1320 -500 0 0 {name=l56 lab=vss}
+T {floor, the PMOS still turns on with vctl at vss} 1360.0 -455.0 0 0 0.2 0.2 {}
+T {PMOS gate driver, taper 5} 1800 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -1100 0 0 {name=MPP2 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -1070 0 0 {name=l57 lab=p2}
+C {lab_pin.sym} 1920 -1130 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 1880 -1100 0 0 {name=l59 lab=p1}
+C {lab_pin.sym} 1920 -1100 0 0 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -900 0 0 {name=MNP2 l=0.6u w=45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -930 0 0 {name=l61 lab=p2}
+C {lab_pin.sym} 1920 -870 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 1880 -900 0 0 {name=l63 lab=p1}
+C {lab_pin.sym} 1920 -900 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -700 0 0 {name=MPP3 l=0.5u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -670 0 0 {name=l65 lab=gp}
+C {lab_pin.sym} 1920 -730 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 1880 -700 0 0 {name=l67 lab=p2}
+C {lab_pin.sym} 1920 -700 0 0 {name=l68 lab=vdd}
+T {edges of 0.5 ns into 8 pF at 3.0 V cold} 1960.0 -655.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -500 0 0 {name=MNP3 l=0.6u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -530 0 0 {name=l69 lab=gp}
+C {lab_pin.sym} 1920 -470 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 1880 -500 0 0 {name=l71 lab=p2}
+C {lab_pin.sym} 1920 -500 0 0 {name=l72 lab=vss}
+T {NMOS arming, in low and en, or hold} 2400 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -1100 0 0 {name=MPR1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -1070 0 0 {name=l73 lab=armp}
+C {lab_pin.sym} 2520 -1130 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 2480 -1100 0 0 {name=l75 lab=inb}
+C {lab_pin.sym} 2520 -1100 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -900 0 0 {name=MPR2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -870 0 0 {name=l77 lab=armp}
+C {lab_pin.sym} 2520 -930 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} 2480 -900 0 0 {name=l79 lab=enbuf}
+C {lab_pin.sym} 2520 -900 0 0 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -700 0 0 {name=MPH l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -670 0 0 {name=l81 lab=armb}
+C {lab_pin.sym} 2520 -730 0 0 {name=l82 lab=armp}
+C {lab_pin.sym} 2480 -700 0 0 {name=l83 lab=hold}
+C {lab_pin.sym} 2520 -700 0 0 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -500 0 0 {name=MNR1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -530 0 0 {name=l85 lab=armb}
+C {lab_pin.sym} 2520 -470 0 0 {name=l86 lab=ar1}
+C {lab_pin.sym} 2480 -500 0 0 {name=l87 lab=inb}
+C {lab_pin.sym} 2520 -500 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -300 0 0 {name=MNR2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -330 0 0 {name=l89 lab=ar1}
+C {lab_pin.sym} 2520 -270 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 2480 -300 0 0 {name=l91 lab=enbuf}
+C {lab_pin.sym} 2520 -300 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -100 0 0 {name=MNH l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -130 0 0 {name=l93 lab=armb}
+C {lab_pin.sym} 2520 -70 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 2480 -100 0 0 {name=l95 lab=hold}
+C {lab_pin.sym} 2520 -100 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 100 0 0 {name=MPR3 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 130 0 0 {name=l97 lab=armed}
+C {lab_pin.sym} 2520 70 0 0 {name=l98 lab=vdd}
+C {lab_pin.sym} 2480 100 0 0 {name=l99 lab=armb}
+C {lab_pin.sym} 2520 100 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MNR3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 270 0 0 {name=l101 lab=armed}
+C {lab_pin.sym} 2520 330 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 2480 300 0 0 {name=l103 lab=armb}
+C {lab_pin.sym} 2520 300 0 0 {name=l104 lab=vss}
+T {slow disarm, so the NMOS lets go after the PMOS is on its way} 2560.0 345.0 0 0 0.2 0.2 {}
+T {switch node sense, high below a third of vdd} 3000 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 3100 -1100 0 0 {name=R1 w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3100 -1130 0 0 {name=l105 lab=sw}
+C {lab_pin.sym} 3100 -1070 0 0 {name=l106 lab=sws}
+T {2 kohm into the clamps, so sws stays above -1.2 V while sw is at -1.7 V} 3160.0 -1055.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -900 0 0 {name=MCN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -930 0 0 {name=l107 lab=sws}
+C {lab_pin.sym} 3120 -870 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 3080 -900 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 3120 -900 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -700 0 0 {name=MCP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -670 0 0 {name=l111 lab=sws}
+C {lab_pin.sym} 3120 -730 0 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 3080 -700 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 3120 -700 0 0 {name=l114 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -500 0 0 {name=MPS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -470 0 0 {name=l115 lab=swl}
+C {lab_pin.sym} 3120 -530 0 0 {name=l116 lab=vdd}
+C {lab_pin.sym} 3080 -500 0 0 {name=l117 lab=sws}
+C {lab_pin.sym} 3120 -500 0 0 {name=l118 lab=vdd}
+T {1 um against 4 um, trips at 1.06 to 1.15 V over the corners} 3160.0 -455.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -300 0 0 {name=MPSE l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -270 0 0 {name=l119 lab=swl}
+C {lab_pin.sym} 3120 -330 0 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 3080 -300 0 0 {name=l121 lab=enbuf}
+C {lab_pin.sym} 3120 -300 0 0 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -100 0 0 {name=MNS l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -130 0 0 {name=l123 lab=swl}
+C {lab_pin.sym} 3120 -70 0 0 {name=l124 lab=sw1}
+C {lab_pin.sym} 3080 -100 0 0 {name=l125 lab=sws}
+C {lab_pin.sym} 3120 -100 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 100 0 0 {name=MNSE l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 70 0 0 {name=l127 lab=sw1}
+C {lab_pin.sym} 3120 130 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 3080 100 0 0 {name=l129 lab=enbuf}
+C {lab_pin.sym} 3120 100 0 0 {name=l130 lab=vss}
+T {off while disabled, when sw sits at vout} 3160.0 145.0 0 0 0.2 0.2 {}
+T {NMOS gate, p1 high or sw low} 3600 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -1100 0 0 {name=MPA l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -1070 0 0 {name=l131 lab=n2}
+C {lab_pin.sym} 3720 -1130 0 0 {name=l132 lab=vdd}
+C {lab_pin.sym} 3680 -1100 0 0 {name=l133 lab=armed}
+C {lab_pin.sym} 3720 -1100 0 0 {name=l134 lab=vdd}
+T {weak, the NMOS leaves about when gp arrives} 3760.0 -1055.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -900 0 0 {name=MPG l=0.5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -870 0 0 {name=l135 lab=n2}
+C {lab_pin.sym} 3720 -930 0 0 {name=l136 lab=vdd}
+C {lab_pin.sym} 3680 -900 0 0 {name=l137 lab=gp}
+C {lab_pin.sym} 3720 -900 0 0 {name=l138 lab=vdd}
+T {interlock, gp low turns the NMOS off} 3760.0 -855.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -700 0 0 {name=MNG l=0.6u w=45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -730 0 0 {name=l139 lab=n2}
+C {lab_pin.sym} 3720 -670 0 0 {name=l140 lab=k}
+C {lab_pin.sym} 3680 -700 0 0 {name=l141 lab=p1}
+C {lab_pin.sym} 3720 -700 0 0 {name=l142 lab=vss}
+T {starts the NMOS with the PMOS gate's first stage, no diode up to 130 mA} 3760.0 -655.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -500 0 0 {name=MNW l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -530 0 0 {name=l143 lab=n2}
+C {lab_pin.sym} 3720 -470 0 0 {name=l144 lab=k}
+C {lab_pin.sym} 3680 -500 0 0 {name=l145 lab=swl}
+C {lab_pin.sym} 3720 -500 0 0 {name=l146 lab=vss}
+T {backstop, weak against MPG while gp is low} 3760.0 -455.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -300 0 0 {name=MNA l=0.6u w=96u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -330 0 0 {name=l147 lab=k}
+C {lab_pin.sym} 3720 -270 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 3680 -300 0 0 {name=l149 lab=armed}
+C {lab_pin.sym} 3720 -300 0 0 {name=l150 lab=vss}
+T {NMOS gate driver} 4200 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -1100 0 0 {name=MPN3 l=0.5u w=340u ng=34 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 -1070 0 0 {name=l151 lab=gn}
+C {lab_pin.sym} 4320 -1130 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 4280 -1100 0 0 {name=l153 lab=n2}
+C {lab_pin.sym} 4320 -1100 0 0 {name=l154 lab=vdd}
+T {edges of 0.5 ns into 4.5 pF at 3.0 V cold} 4360.0 -1055.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 -900 0 0 {name=MNN3 l=0.6u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 -930 0 0 {name=l155 lab=gn}
+C {lab_pin.sym} 4320 -870 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 4280 -900 0 0 {name=l157 lab=n2}
+C {lab_pin.sym} 4320 -900 0 0 {name=l158 lab=vss}
+T {handover detector} 4800 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -1100 0 0 {name=MPD l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -1070 0 0 {name=l159 lab=ngn}
+C {lab_pin.sym} 4920 -1130 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 4880 -1100 0 0 {name=l161 lab=gn}
+C {lab_pin.sym} 4920 -1100 0 0 {name=l162 lab=vdd}
+T {sets how far gn has fallen when the loop counts it gone, and so the overlap} 4960.0 -1055.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -900 0 0 {name=MND l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 -930 0 0 {name=l163 lab=ngn}
+C {lab_pin.sym} 4920 -870 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 4880 -900 0 0 {name=l165 lab=gn}
+C {lab_pin.sym} 4920 -900 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -700 0 0 {name=MPQ l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -670 0 0 {name=l167 lab=gpon}
+C {lab_pin.sym} 4920 -730 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} 4880 -700 0 0 {name=l169 lab=gp}
+C {lab_pin.sym} 4920 -700 0 0 {name=l170 lab=vdd}
+T {gpon rises once gp is below about 2 V} 4960.0 -655.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -500 0 0 {name=MNQ l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 -530 0 0 {name=l171 lab=gpon}
+C {lab_pin.sym} 4920 -470 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 4880 -500 0 0 {name=l173 lab=gp}
+C {lab_pin.sym} 4920 -500 0 0 {name=l174 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -300 0 0 {name=MPQ2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -270 0 0 {name=l175 lab=gponb}
+C {lab_pin.sym} 4920 -330 0 0 {name=l176 lab=vdd}
+C {lab_pin.sym} 4880 -300 0 0 {name=l177 lab=gpon}
+C {lab_pin.sym} 4920 -300 0 0 {name=l178 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -100 0 0 {name=MNQ2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 -130 0 0 {name=l179 lab=gponb}
+C {lab_pin.sym} 4920 -70 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 4880 -100 0 0 {name=l181 lab=gpon}
+C {lab_pin.sym} 4920 -100 0 0 {name=l182 lab=vss}
+T {sample ngn until gp arrives, then share with vctl} 5400 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 -1100 0 0 {name=MSA l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5520 -1130 0 0 {name=l183 lab=cs}
+C {lab_pin.sym} 5520 -1070 0 0 {name=l184 lab=ngn}
+C {lab_pin.sym} 5480 -1100 0 0 {name=l185 lab=gponb}
+C {lab_pin.sym} 5520 -1100 0 0 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -900 0 0 {name=MSAP l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 -870 0 0 {name=l187 lab=cs}
+C {lab_pin.sym} 5520 -930 0 0 {name=l188 lab=ngn}
+C {lab_pin.sym} 5480 -900 0 0 {name=l189 lab=gpon}
+C {lab_pin.sym} 5520 -900 0 0 {name=l190 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 -700 0 0 {name=MSB l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5520 -730 0 0 {name=l191 lab=cs}
+C {lab_pin.sym} 5520 -670 0 0 {name=l192 lab=vctl}
+C {lab_pin.sym} 5480 -700 0 0 {name=l193 lab=gpon}
+C {lab_pin.sym} 5520 -700 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -500 0 0 {name=MSBP l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 -470 0 0 {name=l195 lab=cs}
+C {lab_pin.sym} 5520 -530 0 0 {name=l196 lab=vctl}
+C {lab_pin.sym} 5480 -500 0 0 {name=l197 lab=gponb}
+C {lab_pin.sym} 5520 -500 0 0 {name=l198 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 5500 -300 0 0 {name=CS model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5500 -330 0 0 {name=l199 lab=cs}
+C {lab_pin.sym} 5500 -270 0 0 {name=l200 lab=vss}
+T {54 fF against 1 pF, 5 percent of the error an edge} 5560.0 -255.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5500 -100 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5500 -130 0 0 {name=l201 lab=vctl}
+C {lab_pin.sym} 5500 -70 0 0 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 100 0 0 {name=MPV l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 130 0 0 {name=l203 lab=vctl}
+C {lab_pin.sym} 5520 70 0 0 {name=l204 lab=vdd}
+C {lab_pin.sym} 5480 100 0 0 {name=l205 lab=en}
+C {lab_pin.sym} 5520 100 0 0 {name=l206 lab=vdd}
+T {preset early while disabled, the first edges overlap rather than freewheel} 5560.0 145.0 0 0 0.2 0.2 {}
+T {NMOS gate held high} 6000 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6100 -1100 0 0 {name=MPT1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6120 -1070 0 0 {name=l207 lab=gnl}
+C {lab_pin.sym} 6120 -1130 0 0 {name=l208 lab=vdd}
+C {lab_pin.sym} 6080 -1100 0 0 {name=l209 lab=gn}
+C {lab_pin.sym} 6120 -1100 0 0 {name=l210 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6100 -900 0 0 {name=MNT1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6120 -930 0 0 {name=l211 lab=gnl}
+C {lab_pin.sym} 6120 -870 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 6080 -900 0 0 {name=l213 lab=gn}
+C {lab_pin.sym} 6120 -900 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/rppd.sym} 6100 -700 0 0 {name=RT w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6100 -730 0 0 {name=l215 lab=gnl}
+C {lab_pin.sym} 6100 -670 0 0 {name=l216 lab=gnr}
+T {about 10 ns, the comparator settles after the stop's last edge} 6160.0 -655.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6100 -500 0 0 {name=CT model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6100 -530 0 0 {name=l217 lab=gnr}
+C {lab_pin.sym} 6100 -470 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6100 -300 0 0 {name=MPT2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6120 -270 0 0 {name=l219 lab=gnhd}
+C {lab_pin.sym} 6120 -330 0 0 {name=l220 lab=vdd}
+C {lab_pin.sym} 6080 -300 0 0 {name=l221 lab=gnr}
+C {lab_pin.sym} 6120 -300 0 0 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6100 -100 0 0 {name=MNT2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6120 -130 0 0 {name=l223 lab=gnhd}
+C {lab_pin.sym} 6120 -70 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 6080 -100 0 0 {name=l225 lab=gnr}
+C {lab_pin.sym} 6120 -100 0 0 {name=l226 lab=vss}
+T {zero-current comparator, biased only in a hold} 6600 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -1100 0 0 {name=MPB0 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6720 -1070 0 0 {name=l227 lab=zs}
+C {lab_pin.sym} 6720 -1130 0 0 {name=l228 lab=vdd}
+C {lab_pin.sym} 6680 -1100 0 0 {name=l229 lab=holdb}
+C {lab_pin.sym} 6720 -1100 0 0 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -900 0 0 {name=MPB1 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6720 -870 0 0 {name=l231 lab=zt}
+C {lab_pin.sym} 6720 -930 0 0 {name=l232 lab=zs}
+C {lab_pin.sym} 6680 -900 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 6720 -900 0 0 {name=l234 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -700 0 0 {name=MZ1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6720 -670 0 0 {name=l235 lab=za}
+C {lab_pin.sym} 6720 -730 0 0 {name=l236 lab=zt}
+C {lab_pin.sym} 6680 -700 0 0 {name=l237 lab=sws}
+C {lab_pin.sym} 6720 -700 0 0 {name=l238 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -500 0 0 {name=MZ2 l=1u w=44u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6720 -470 0 0 {name=l239 lab=zo}
+C {lab_pin.sym} 6720 -530 0 0 {name=l240 lab=zt}
+C {lab_pin.sym} 6680 -500 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 6720 -500 0 0 {name=l242 lab=vdd}
+T {10 percent wider, trips about 5 mV early against the logic's delay} 6760.0 -455.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6700 -300 0 0 {name=MZA l=1u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 -330 0 0 {name=l243 lab=za}
+C {lab_pin.sym} 6720 -270 0 0 {name=l244 lab=vss}
+C {lab_pin.sym} 6680 -300 0 0 {name=l245 lab=za}
+C {lab_pin.sym} 6720 -300 0 0 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6700 -100 0 0 {name=MZB l=1u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 -130 0 0 {name=l247 lab=zo}
+C {lab_pin.sym} 6720 -70 0 0 {name=l248 lab=vss}
+C {lab_pin.sym} 6680 -100 0 0 {name=l249 lab=za}
+C {lab_pin.sym} 6720 -100 0 0 {name=l250 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6700 100 0 0 {name=MZO l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 70 0 0 {name=l251 lab=zo}
+C {lab_pin.sym} 6720 130 0 0 {name=l252 lab=vss}
+C {lab_pin.sym} 6680 100 0 0 {name=l253 lab=holdb}
+C {lab_pin.sym} 6720 100 0 0 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6700 300 0 0 {name=MPZ1 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6720 330 0 0 {name=l255 lab=zcb}
+C {lab_pin.sym} 6720 270 0 0 {name=l256 lab=zs}
+C {lab_pin.sym} 6680 300 0 0 {name=l257 lab=vss}
+C {lab_pin.sym} 6720 300 0 0 {name=l258 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6700 500 0 0 {name=MNZ1 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 470 0 0 {name=l259 lab=zcb}
+C {lab_pin.sym} 6720 530 0 0 {name=l260 lab=vss}
+C {lab_pin.sym} 6680 500 0 0 {name=l261 lab=zo}
+C {lab_pin.sym} 6720 500 0 0 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -1100 0 0 {name=MPZ5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7320 -1070 0 0 {name=l263 lab=zcb}
+C {lab_pin.sym} 7320 -1130 0 0 {name=l264 lab=vdd}
+C {lab_pin.sym} 7280 -1100 0 0 {name=l265 lab=hold}
+C {lab_pin.sym} 7320 -1100 0 0 {name=l266 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -900 0 0 {name=MPZ4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7320 -870 0 0 {name=l267 lab=zc}
+C {lab_pin.sym} 7320 -930 0 0 {name=l268 lab=vdd}
+C {lab_pin.sym} 7280 -900 0 0 {name=l269 lab=zcb}
+C {lab_pin.sym} 7320 -900 0 0 {name=l270 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7300 -700 0 0 {name=MNZ4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7320 -730 0 0 {name=l271 lab=zc}
+C {lab_pin.sym} 7320 -670 0 0 {name=l272 lab=vss}
+C {lab_pin.sym} 7280 -700 0 0 {name=l273 lab=zcb}
+C {lab_pin.sym} 7320 -700 0 0 {name=l274 lab=vss}
+T {release set, current turned with gn settled high} 7800 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7900 -1100 0 0 {name=MPZ2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7920 -1070 0 0 {name=l275 lab=setb}
+C {lab_pin.sym} 7920 -1130 0 0 {name=l276 lab=vdd}
+C {lab_pin.sym} 7880 -1100 0 0 {name=l277 lab=zc}
+C {lab_pin.sym} 7920 -1100 0 0 {name=l278 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7900 -900 0 0 {name=MPZ3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7920 -870 0 0 {name=l279 lab=setb}
+C {lab_pin.sym} 7920 -930 0 0 {name=l280 lab=vdd}
+C {lab_pin.sym} 7880 -900 0 0 {name=l281 lab=gnhd}
+C {lab_pin.sym} 7920 -900 0 0 {name=l282 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7900 -700 0 0 {name=MNZ2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7920 -730 0 0 {name=l283 lab=setb}
+C {lab_pin.sym} 7920 -670 0 0 {name=l284 lab=sz}
+C {lab_pin.sym} 7880 -700 0 0 {name=l285 lab=zc}
+C {lab_pin.sym} 7920 -700 0 0 {name=l286 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7900 -500 0 0 {name=MNZ3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7920 -530 0 0 {name=l287 lab=sz}
+C {lab_pin.sym} 7920 -470 0 0 {name=l288 lab=vss}
+C {lab_pin.sym} 7880 -500 0 0 {name=l289 lab=gnhd}
+C {lab_pin.sym} 7920 -500 0 0 {name=l290 lab=vss}
+T {backstop timer, about 250 ns after en falls} 8400 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8500 -1100 0 0 {name=MPW1 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8520 -1070 0 0 {name=l291 lab=tc}
+C {lab_pin.sym} 8520 -1130 0 0 {name=l292 lab=vdd}
+C {lab_pin.sym} 8480 -1100 0 0 {name=l293 lab=en}
+C {lab_pin.sym} 8520 -1100 0 0 {name=l294 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8500 -900 0 0 {name=MNW1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8520 -930 0 0 {name=l295 lab=tc}
+C {lab_pin.sym} 8520 -870 0 0 {name=l296 lab=vss}
+C {lab_pin.sym} 8480 -900 0 0 {name=l297 lab=en}
+C {lab_pin.sym} 8520 -900 0 0 {name=l298 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 8500 -700 0 0 {name=CW model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8500 -730 0 0 {name=l299 lab=tc}
+C {lab_pin.sym} 8500 -670 0 0 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8500 -500 0 0 {name=MPW2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8520 -470 0 0 {name=l301 lab=tob}
+C {lab_pin.sym} 8520 -530 0 0 {name=l302 lab=vdd}
+C {lab_pin.sym} 8480 -500 0 0 {name=l303 lab=tc}
+C {lab_pin.sym} 8520 -500 0 0 {name=l304 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8500 -300 0 0 {name=MNW2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8520 -330 0 0 {name=l305 lab=tob}
+C {lab_pin.sym} 8520 -270 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 8480 -300 0 0 {name=l307 lab=tc}
+C {lab_pin.sym} 8520 -300 0 0 {name=l308 lab=vss}
+T {release latch, cleared by en} 9000 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9100 -1100 0 0 {name=MPRL l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9120 -1070 0 0 {name=l309 lab=n2}
+C {lab_pin.sym} 9120 -1130 0 0 {name=l310 lab=vdd}
+C {lab_pin.sym} 9080 -1100 0 0 {name=l311 lab=relb}
+C {lab_pin.sym} 9120 -1100 0 0 {name=l312 lab=vdd}
+T {turns the NMOS off straight from the latch, ahead of the hold chain} 9160.0 -1055.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9100 -900 0 0 {name=MPL1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9120 -870 0 0 {name=l313 lab=rel}
+C {lab_pin.sym} 9120 -930 0 0 {name=l314 lab=vdd}
+C {lab_pin.sym} 9080 -900 0 0 {name=l315 lab=setb}
+C {lab_pin.sym} 9120 -900 0 0 {name=l316 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9100 -700 0 0 {name=MPL2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9120 -670 0 0 {name=l317 lab=rel}
+C {lab_pin.sym} 9120 -730 0 0 {name=l318 lab=vdd}
+C {lab_pin.sym} 9080 -700 0 0 {name=l319 lab=tob}
+C {lab_pin.sym} 9120 -700 0 0 {name=l320 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9100 -500 0 0 {name=MPL3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9120 -470 0 0 {name=l321 lab=rel}
+C {lab_pin.sym} 9120 -530 0 0 {name=l322 lab=vdd}
+C {lab_pin.sym} 9080 -500 0 0 {name=l323 lab=relb}
+C {lab_pin.sym} 9120 -500 0 0 {name=l324 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9100 -300 0 0 {name=MNL1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9120 -330 0 0 {name=l325 lab=rel}
+C {lab_pin.sym} 9120 -270 0 0 {name=l326 lab=rn1}
+C {lab_pin.sym} 9080 -300 0 0 {name=l327 lab=setb}
+C {lab_pin.sym} 9120 -300 0 0 {name=l328 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9100 -100 0 0 {name=MNL2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9120 -130 0 0 {name=l329 lab=rn1}
+C {lab_pin.sym} 9120 -70 0 0 {name=l330 lab=rn2}
+C {lab_pin.sym} 9080 -100 0 0 {name=l331 lab=tob}
+C {lab_pin.sym} 9120 -100 0 0 {name=l332 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9100 100 0 0 {name=MNL3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9120 70 0 0 {name=l333 lab=rn2}
+C {lab_pin.sym} 9120 130 0 0 {name=l334 lab=vss}
+C {lab_pin.sym} 9080 100 0 0 {name=l335 lab=relb}
+C {lab_pin.sym} 9120 100 0 0 {name=l336 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9100 300 0 0 {name=MPL4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9120 330 0 0 {name=l337 lab=relb}
+C {lab_pin.sym} 9120 270 0 0 {name=l338 lab=vdd}
+C {lab_pin.sym} 9080 300 0 0 {name=l339 lab=rel}
+C {lab_pin.sym} 9120 300 0 0 {name=l340 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9100 500 0 0 {name=MPL5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9120 530 0 0 {name=l341 lab=relb}
+C {lab_pin.sym} 9120 470 0 0 {name=l342 lab=vdd}
+C {lab_pin.sym} 9080 500 0 0 {name=l343 lab=enb}
+C {lab_pin.sym} 9120 500 0 0 {name=l344 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9700 -1100 0 0 {name=MNL4 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9720 -1130 0 0 {name=l345 lab=relb}
+C {lab_pin.sym} 9720 -1070 0 0 {name=l346 lab=rn3}
+C {lab_pin.sym} 9680 -1100 0 0 {name=l347 lab=rel}
+C {lab_pin.sym} 9720 -1100 0 0 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9700 -900 0 0 {name=MNL5 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9720 -930 0 0 {name=l349 lab=rn3}
+C {lab_pin.sym} 9720 -870 0 0 {name=l350 lab=vss}
+C {lab_pin.sym} 9680 -900 0 0 {name=l351 lab=enb}
+C {lab_pin.sym} 9720 -900 0 0 {name=l352 lab=vss}
+T {hold, en low and not released} 10200 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10300 -1100 0 0 {name=MPH1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10320 -1070 0 0 {name=l353 lab=hl1}
+C {lab_pin.sym} 10320 -1130 0 0 {name=l354 lab=vdd}
+C {lab_pin.sym} 10280 -1100 0 0 {name=l355 lab=en}
+C {lab_pin.sym} 10320 -1100 0 0 {name=l356 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10300 -900 0 0 {name=MPH2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10320 -870 0 0 {name=l357 lab=holdr}
+C {lab_pin.sym} 10320 -930 0 0 {name=l358 lab=hl1}
+C {lab_pin.sym} 10280 -900 0 0 {name=l359 lab=rel}
+C {lab_pin.sym} 10320 -900 0 0 {name=l360 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10300 -700 0 0 {name=MNH1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10320 -730 0 0 {name=l361 lab=holdr}
+C {lab_pin.sym} 10320 -670 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 10280 -700 0 0 {name=l363 lab=en}
+C {lab_pin.sym} 10320 -700 0 0 {name=l364 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10300 -500 0 0 {name=MNH2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10320 -530 0 0 {name=l365 lab=holdr}
+C {lab_pin.sym} 10320 -470 0 0 {name=l366 lab=vss}
+C {lab_pin.sym} 10280 -500 0 0 {name=l367 lab=rel}
+C {lab_pin.sym} 10320 -500 0 0 {name=l368 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10300 -300 0 0 {name=MPH3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10320 -270 0 0 {name=l369 lab=holdb}
+C {lab_pin.sym} 10320 -330 0 0 {name=l370 lab=vdd}
+C {lab_pin.sym} 10280 -300 0 0 {name=l371 lab=holdr}
+C {lab_pin.sym} 10320 -300 0 0 {name=l372 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10300 -100 0 0 {name=MNH3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10320 -130 0 0 {name=l373 lab=holdb}
+C {lab_pin.sym} 10320 -70 0 0 {name=l374 lab=vss}
+C {lab_pin.sym} 10280 -100 0 0 {name=l375 lab=holdr}
+C {lab_pin.sym} 10320 -100 0 0 {name=l376 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10300 100 0 0 {name=MPH4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10320 130 0 0 {name=l377 lab=hold}
+C {lab_pin.sym} 10320 70 0 0 {name=l378 lab=vdd}
+C {lab_pin.sym} 10280 100 0 0 {name=l379 lab=holdb}
+C {lab_pin.sym} 10320 100 0 0 {name=l380 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10300 300 0 0 {name=MNH4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10320 270 0 0 {name=l381 lab=hold}
+C {lab_pin.sym} 10320 330 0 0 {name=l382 lab=vss}
+C {lab_pin.sym} 10280 300 0 0 {name=l383 lab=holdb}
+C {lab_pin.sym} 10320 300 0 0 {name=l384 lab=vss}
+T {wire load estimates} 10800 -1240 0 0 0.3 0.3 {}
+C {capa.sym} 10900 -1100 0 0 {name=C1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 -1130 0 0 {name=l385 lab=zo}
+C {lab_pin.sym} 10900 -1070 0 0 {name=l386 lab=vss}
+T {wire load estimate} 10960.0 -1055.0 0 0 0.2 0.2 {}
+C {capa.sym} 10900 -900 0 0 {name=C2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 -930 0 0 {name=l387 lab=zcb}
+C {lab_pin.sym} 10900 -870 0 0 {name=l388 lab=vss}
+C {capa.sym} 10900 -700 0 0 {name=C3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 -730 0 0 {name=l389 lab=zc}
+C {lab_pin.sym} 10900 -670 0 0 {name=l390 lab=vss}
+C {capa.sym} 10900 -500 0 0 {name=C4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 -530 0 0 {name=l391 lab=setb}
+C {lab_pin.sym} 10900 -470 0 0 {name=l392 lab=vss}
+C {capa.sym} 10900 -300 0 0 {name=C5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 -330 0 0 {name=l393 lab=rel}
+C {lab_pin.sym} 10900 -270 0 0 {name=l394 lab=vss}
+C {capa.sym} 10900 -100 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 -130 0 0 {name=l395 lab=relb}
+C {lab_pin.sym} 10900 -70 0 0 {name=l396 lab=vss}
+C {capa.sym} 10900 100 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 70 0 0 {name=l397 lab=holdr}
+C {lab_pin.sym} 10900 130 0 0 {name=l398 lab=vss}
+C {capa.sym} 10900 300 0 0 {name=C8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 270 0 0 {name=l399 lab=holdb}
+C {lab_pin.sym} 10900 330 0 0 {name=l400 lab=vss}
+C {capa.sym} 10900 500 0 0 {name=C9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 10900 470 0 0 {name=l401 lab=hold}
+C {lab_pin.sym} 10900 530 0 0 {name=l402 lab=vss}
+C {capa.sym} 11500 -1100 0 0 {name=C10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 11500 -1130 0 0 {name=l403 lab=armb}
+C {lab_pin.sym} 11500 -1070 0 0 {name=l404 lab=vss}
+C {capa.sym} 11500 -900 0 0 {name=C11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 11500 -930 0 0 {name=l405 lab=armed}
+C {lab_pin.sym} 11500 -870 0 0 {name=l406 lab=vss}
+C {capa.sym} 11500 -700 0 0 {name=C12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 11500 -730 0 0 {name=l407 lab=gnhd}
+C {lab_pin.sym} 11500 -670 0 0 {name=l408 lab=vss}

@@ -97,3 +97,48 @@ The first circuit worked at every corner but missed the tracking row, and its lo
      - minor, wrong overstress figure
      - The NMOS turn-on follows the PMOS gate's threshold crossing after a short delay, with a sense of sw as a backstop.
      - power_loaded gave 0.32, 0.35 and 0.33 ns of diode conduction per falling edge at typ, slow and fast (0.89 to 0.96 ns before); in the sign-off run the envelope bench gave 0.23 to 0.38 ns per falling edge (diode_ns) and 0.90 to 1.14 ns per rising edge (diode_rise_ns).
+
+Review of the revision after the specification was built
+--------------------------------------------------------
+
+With every row of the specification met and both sign-off configurations passing, the plan was revised for the gate stress of the power stage, the loss budget, the modes of a radio (sleep, wake and bias changes) and the run time. The revision and the circuit were read against the specification by hand calculation, which gave findings 15 to 19. Finding 20 comes from the circuit's own record of the offset after a bias change. Every fix below is in the plan, and findings 18 and 20 and the sleep pulse of finding 17 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Typical corner, tracking bias, envelope peak (vout 2.0 V, about 90 mA in the inductor at its valley), every rising edge of sw. Once the NMOS channel lets go, 90 mA pulls the 5 pF switch node from -0.15 V to -0.4 V in about 14 ps, while the PMOS turn-on chain moves by 100 to 150 ps over the corners. A late turn-on lets the body diode conduct again (vdd + 1.25 V or more across the PMOS oxide), and an early one overlaps the switches for about 150 ps at about 0.4 A, which costs 5 to 6 mW at 28.5 MHz, more than the 3.6 mW of diode loss it saves. Pre-biasing gp at vdd - abs(Vtp) removes only abs(Vtp) from the stress and leaves about 0.5 mA flowing in every NMOS phase.
+     - breaks the gate-stress target, or costs 5 to 6 mW
+     - The rising edge's dead time is closed-loop. A sampling capacitor reads whether gn had left before gp arrived on each rising edge and shares its charge with the control node of a current-starved stage ahead of the taper, which moves the PMOS turn-on by a few picoseconds an edge. It settles in about 15 edges with a few tens of picoseconds of overlap. The gate order is read rather than a dip of sw, because a dip that a latch can see is already the overstress (see the design note on the rising-edge handover). The falling edge starts the NMOS from the PMOS driver's first stage.
+     - envelope bench (gate_excess_v, diode_rise_ns and rise_charge_nc, the supply charge of a rising edge) at every corner
+   * - 16
+     - Slow corner (-20 C) for the clamp and fast corner (85 C, 3.6 V) for the loss. One schottky_nbl1 cell of the kit (0.3 by 1 um, 1360 ohm in series, a parasitic PNP to the substrate) carries about 25 uA at 0.4 V when cold, so about 5000 cells would be needed to hold sw at -0.4 V with 100 mA. When hot they leak about 3.3 mA while sw is high (4.9 mW) and add about 6 pF to sw (1.1 mW).
+     - the clamp fails, and costs about 6 mW at fast
+     - The Schottky clamp is dropped from the plan. Findings 15 and 17 keep the body diode from conducting.
+     - none needed
+   * - 17
+     - Any corner, en_sw or en falling while tracking at vout 2.0 V into 20 ohm (110 mA), which a radio does every frame. Both gates turn off together and the damper takes only about 7 mA, so the NMOS body diode carries the inductor current down at (vout + 1.25 V) / L for about 34 ns (60 ns at 10 ohm). For all that time gp sits at vdd and sw at -1.25 to -1.7 V, 25 to 45 times the diode time of one edge, and the envelope bench read the gate peaks only during the sine.
+     - gate stress of vdd + 1.3 to 1.7 V once a frame, with no bench
+     - Every stop of the switcher ends in the NMOS phase with the NMOS held on. After en falls the NMOS is held for a fixed time from an RC in the dead-time buffer, since the current decays without reversing (at most 76 ns). After en_sw falls the op-amp still holds vout, so the NMOS is released when its current reaches zero, sensed on sw, with a timer of about 250 ns as backstop. The damper closes with the stop, while the NMOS holds sw near vss, and so already damps the switch node at the release. The hold after en falls uses the same comparator until the sleep mode is built.
+     - envelope bench (gate_excess_v) over the whole run, with en_sw falling at its end, at every corner. The sleep pulse after done that also covers the stop on en is not built yet.
+   * - 18
+     - (a) The clock stopped in sleep, as a system on chip does, or en low for less than two clock cycles. A synchroniser never sees en low, so sw_en rises with en while the bias and the comparator are still starting, and a comparator resting high holds the PMOS on and takes vout towards vdd with a 50 ns time constant. (b) en falling during the search. The remaining bits are decided by an unbiased comparator, and a wake without a search keeps that code.
+     - the switcher starts before any bias exists, or a wrong trim code is kept
+     - en is an asynchronous clear like rst_n. Its fall clears a ready flop and, while done is low, returns the search to its start. ready rises only after a synchronised wake count, and sw_en = done & ready & boost & en_sw & en.
+     - not built yet. It is to be covered by the logic bench (the clock stopped across sleep, a one-cycle en pulse, en low at each search step, a reset pulse in sleep) and the envelope bench (wake_us).
+   * - 19
+     - The sum of the sign-off's simulation times against the 150-minute budget. Calibration costs about 8 s of simulation per microsecond. One measured envelope period, the sine 0.25 us after done and KLU take an envelope run from about 480 s to about 265 s, about 65 minutes over 18 runs. A separate sleep bench would add about 12 minutes, and a second search at start-up about 54 s in each of 45 whole-circuit runs (40 minutes), so the sum would stay at 170 to 210 minutes.
+     - run time over its budget
+     - Keep one search, with the trim DAC's reference scaled with gm1 (finding 20), fold the sleep pulse into the envelope run in place of the switching before the sine, and measure one envelope period. Each bench still runs its own simulations, so the model bench keeps its own transistor run.
+     - the sum of the sign-off's simulation times and the CPU time of .ci/run, recorded for each clean-clone run. The last record is from before this revision (56 simulations, 218 minutes in all, in the clean-clone run of commit 592adb4), and no CPU time of .ci/run is recorded yet.
+   * - 20
+     - Any corner with an untrimmed offset near 6 mV, a search at tracking bias, then en_sw falling. The DAC current steps three times with the tail (finding 12) but gm1 only about 2.1 times, so one code's weight at the input differs by about 1.4 times between the bias levels, and the code found at tracking bias leaves about 1.7 mV at quiescent bias, over the specification's 1.5 mV.
+     - offset over the specification's limit after a bias change
+     - The trim DAC's reference steps with gm1 instead of the tail current, so one code holds within 5% at both bias levels at every corner.
+     - not built yet. It is to be covered by the envelope bench's offset at quiescent bias after en_sw falls, at every corner and mismatch sample.

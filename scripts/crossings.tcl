@@ -32,6 +32,10 @@ set limits {
     power_switching gate_edge_gn_ns {} 0.5 "the gate edge target"
     damper_on r_on_min_ohm 300 {} "the damper's on resistance target"
     damper_on r_on_max_ohm {} 700 "the damper's on resistance target"
+    envelope efficiency_pct 55 {} "the specification's efficiency"
+    envelope tracking_mv {} 50 "the specification's tracking error"
+    envelope cal_cycles {} 64 "the specification's calibration time"
+    envelope gate_excess_v {} 0.4 "the gate stress row"
 }
 
 # Read one run's figures with the case each belongs to, or an error

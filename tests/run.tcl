@@ -105,10 +105,43 @@ expect envelope $figures offset_tracking_mv 0.8 0.01
 expect envelope $figures diode_ns 1.0 0.05
 expect envelope $figures diode_rise_ns 0.56 0.05
 expect envelope $figures sw_min_v -1.2 0.01
+expect envelope $figures gate_excess_v 0.2 0.01
+expect envelope $figures rise_charge_nc 0.06 0.003
+
+puts "envelope figures with the inductor gaining 10 mW over the window"
+lassign [run_case envelope_coil envelope_figures.sp {
+    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 50m 8.75u 50m 9.75u 150m)}
+}] status figures
+expect envelope_coil $figures efficiency_pct 62.51 0.1
+
+puts "envelope figures with the inductor giving up 10 mW instead"
+lassign [run_case envelope_coil_back envelope_figures.sp {
+    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 150m 8.75u 150m 9.75u 50m)}
+}] status figures
+expect envelope_coil_back $figures efficiency_pct 56.56 0.1
+
+puts "envelope figures with the PMOS gate overstressed instead"
+lassign [run_case envelope_gate_p envelope_figures.sp {
+    {vgp gp_level 0 0.2} {vgp gp_level 0 -0.5}
+}] status figures
+expect envelope_gate_p $figures vgs_p_peak_v 3.8 0.01
+expect envelope_gate_p $figures gate_excess_v 0.8 0.01
+
+puts "envelope figures at a higher corner supply"
+lassign [run_case envelope_gate_vdd envelope_figures.sp {
+    {.csparam vdd_corner=3.0} {.csparam vdd_corner=3.6}
+}] status figures
+expect envelope_gate_vdd $figures gate_excess_v -0.4 0.01
+
+puts "envelope figures with twice the charge on each rise"
+lassign [run_case envelope_charge envelope_figures.sp {
+    {pulse(0.05 0.15 23.1n 0.1n 0.1n 0.5n 25n)} {pulse(0.05 0.25 23.1n 0.1n 0.1n 0.5n 25n)}
+}] status figures
+expect envelope_charge $figures rise_charge_nc 0.12 0.005
 
 puts "envelope figures with the output error and the offset reversed"
 lassign [run_case envelope_reversed envelope_figures.sp {
-    {vdc vdc 0 pwl(0 12m 9u 12m 9.001u 0)} {vdc vdc 0 pwl(0 -12m 9u -12m 9.001u 0)}
+    {vdc vdc 0 pwl(0 12m 8.5u 12m 8.501u 0)} {vdc vdc 0 pwl(0 -12m 8.5u -12m 8.501u 0)}
     {vinp inp inn 0.8m} {vinp inp inn -0.8m}
 }] status figures
 expect envelope_reversed $figures dc_error_mv -12.0 0.05
@@ -141,9 +174,9 @@ expect_failure envelope_late $result {efficiency_pct tracking_mv switcher_share_
 
 puts "envelope figures from a run that stopped early"
 set result [run_case envelope_short envelope_figures.sp {
-    {.tran 0.2n 11.5u 0 1n} {.tran 0.2n 11u 0 1n}
+    {.tran 0.2n 10u 0 1n} {.tran 0.2n 9.9u 0 1n}
 }]
-expect_failure envelope_short $result {efficiency_pct tracking_mv switcher_share_pct cal_cycles vgs_p_peak_v switching_mhz}
+expect_failure envelope_short $result {efficiency_pct tracking_mv switcher_share_pct cal_cycles vgs_p_peak_v gate_excess_v switching_mhz}
 
 puts "offset figures on known signals"
 lassign [run_case offset_figures offset_figures.sp {}] status figures
@@ -175,6 +208,9 @@ source [file join $root tests crossings.tcl]
 source [file join $root tests flow_figures.tcl]
 source [file join $root tests datasheet_table.tcl]
 source [file join $root tests model.tcl]
+source [file join $root tests losses.tcl]
+source [file join $root tests sweep_design.tcl]
+source [file join $root tests offset_stats.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

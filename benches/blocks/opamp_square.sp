@@ -56,6 +56,13 @@ rpa out 0 20
 
 .control
 set num_threads=1
+
+* set another output level when run as ngspice -D square_vout=0.7
+if $?square_vout
+  alterparam vout = $square_vout
+  reset
+end
+
 save v(out) i(vamp) v(trim_n) v(xamp.gate_p) v(sw) @n.xamp.xm3.nsg13_hv_pmos[ids] @n.xamp.xm4.nsg13_hv_pmos[ids]
 tran 0.2n 1.5u 1u
 

@@ -3,7 +3,7 @@
 .control
 * Refuse a run that stopped early
 let t_end = time[length(time) - 1]
-if t_end < 11.49u
+if t_end < 9.99u
   echo "error: the transient stopped at $&t_end s"
   quit 1
 end
@@ -15,8 +15,8 @@ let t_done = 1
 let t_reset = 1
 meas tran t_done when v(done)=$&vhalf rise=1
 meas tran t_reset when v(rst_n)=$&vhalf rise=1
-if t_done > 8.5u
-  echo "error: calibration not done by 8.5 us"
+if t_done > 8.4u
+  echo "error: calibration not done by 8.4 us"
   quit 1
 end
 let cal_cycles = (t_done - t_reset) / 250n
@@ -24,58 +24,71 @@ let cal_cycles = (t_done - t_reset) / 250n
 * Take the output error and the trimmed offset before the sine
 let dc_err = v(vout) - v(env)
 let vin = v(xdut.xcore.inp) - v(xdut.xcore.inn)
-meas tran dc_err_mean avg dc_err from=8.5u to=9u
-meas tran vin_mean avg vin from=8.5u to=9u
+meas tran dc_err_mean avg dc_err from=8.4u to=8.5u
+meas tran vin_mean avg vin from=8.4u to=8.5u
 let dc_error_mv = 1000 * dc_err_mean
 let offset_tracking_mv = 1000 * abs(vin_mean)
 
-
-* Balance the power over two envelope periods
+* Balance the power over one envelope period, from its first peak to its second
+let win_start = 8.75u
+let win_stop = 9.75u
 let p_load = v(vout) * v(vout) / load_ohm
 let p_supply = -v(bat) * i(vbat) - v(digs) * i(vdigs) - v(envs) * i(venv)
 let p_switch = v(vout) * i(lbuck)
-meas tran pl avg p_load from=9.5u to=11.5u
-meas tran ps avg p_supply from=9.5u to=11.5u
-meas tran pw avg p_switch from=9.5u to=11.5u
-let efficiency_pct = 100 * pl / ps
+meas tran pl avg p_load from=$&win_start to=$&win_stop
+meas tran ps avg p_supply from=$&win_start to=$&win_stop
+meas tran pw avg p_switch from=$&win_start to=$&win_stop
+
+* Take out the energy that the inductor gained over the window
+* One envelope period ends at another point of the switching cycle than it starts, so the inductor's
+* energy differs by up to 0.5 points of efficiency between the ends, which a steady state would not see.
+let p_coil = (v(sw) - v(lx)) * i(lbuck)
+meas tran coil_gain avg p_coil from=$&win_start to=$&win_stop
+let efficiency_pct = 100 * pl / (ps - coil_gain)
 let switcher_share_pct = 100 * pw / pl
 
 * Take the rms tracking error
 let err = v(vout) - v(env)
-meas tran err_rms rms err from=9.5u to=11.5u
+meas tran err_rms rms err from=$&win_start to=$&win_stop
 let tracking_mv = 1000 * err_rms
 
-* Find the peak gate voltages of the power devices
+* Find the peak gate voltages of the power devices, from done to the end of the stop
 let vgs_p = v(vdd) - v(xdut.xcore.gp)
 let vgd_p = v(xdut.xcore.gp) - v(sw)
 let vgs_n = v(xdut.xcore.gn)
 let vgd_n = v(xdut.xcore.gn) - v(sw)
-meas tran vgs_p_max max vgs_p from=9u to=11.5u
-meas tran vgs_p_min min vgs_p from=9u to=11.5u
-meas tran vgd_p_max max vgd_p from=9u to=11.5u
-meas tran vgd_p_min min vgd_p from=9u to=11.5u
-meas tran vgs_n_max max vgs_n from=9u to=11.5u
-meas tran vgs_n_min min vgs_n from=9u to=11.5u
-meas tran vgd_n_max max vgd_n from=9u to=11.5u
-meas tran vgd_n_min min vgd_n from=9u to=11.5u
+meas tran vgs_p_max max vgs_p from=$&t_done to=$&t_end
+meas tran vgs_p_min min vgs_p from=$&t_done to=$&t_end
+meas tran vgd_p_max max vgd_p from=$&t_done to=$&t_end
+meas tran vgd_p_min min vgd_p from=$&t_done to=$&t_end
+meas tran vgs_n_max max vgs_n from=$&t_done to=$&t_end
+meas tran vgs_n_min min vgs_n from=$&t_done to=$&t_end
+meas tran vgd_n_max max vgd_n from=$&t_done to=$&t_end
+meas tran vgd_n_min min vgd_n from=$&t_done to=$&t_end
 let vgs_p_peak_v = (vgs_p_max gt -vgs_p_min) * vgs_p_max + (vgs_p_max le -vgs_p_min) * (-vgs_p_min)
 let vgd_p_peak_v = (vgd_p_max gt -vgd_p_min) * vgd_p_max + (vgd_p_max le -vgd_p_min) * (-vgd_p_min)
 let vgs_n_peak_v = (vgs_n_max gt -vgs_n_min) * vgs_n_max + (vgs_n_max le -vgs_n_min) * (-vgs_n_min)
 let vgd_n_peak_v = (vgd_n_max gt -vgd_n_min) * vgd_n_max + (vgd_n_max le -vgd_n_min) * (-vgd_n_min)
 
-print efficiency_pct tracking_mv switcher_share_pct cal_cycles trim_code dc_error_mv offset_tracking_mv
-print vgs_p_peak_v vgd_p_peak_v vgs_n_peak_v vgd_n_peak_v
+* Take the largest of the four against the corner's supply
+let gate_peak_p = (vgs_p_peak_v gt vgd_p_peak_v) * vgs_p_peak_v + (vgs_p_peak_v le vgd_p_peak_v) * vgd_p_peak_v
+let gate_peak_n = (vgs_n_peak_v gt vgd_n_peak_v) * vgs_n_peak_v + (vgs_n_peak_v le vgd_n_peak_v) * vgd_n_peak_v
+let gate_peak = (gate_peak_p gt gate_peak_n) * gate_peak_p + (gate_peak_p le gate_peak_n) * gate_peak_n
+let gate_excess_v = gate_peak - vdd_corner
 
-* Count rising switch-node edges between 9.5 and 11.5 us
+print efficiency_pct tracking_mv switcher_share_pct cal_cycles trim_code dc_error_mv offset_tracking_mv
+print vgs_p_peak_v vgd_p_peak_v vgs_n_peak_v vgd_n_peak_v gate_excess_v
+
+* Count rising switch-node edges in the window
 let vmid = v(bat)[length(v(bat)) - 1] / 2
 let high = v(sw) gt vmid
-let window = (time ge 9.5u) * (time lt 11.5u)
+let window = (time ge win_start) * (time lt win_stop)
 let points = length(high)
 let now = high[0,points - 2]
 let next = high[1,points - 1]
 let inside = window[1,points - 1]
 let rises = (next gt now) * inside
-let switching_mhz = mean(rises) * length(rises) / 2u / 1e6
+let switching_mhz = mean(rises) * length(rises) / (win_stop - win_start) / 1e6
 print switching_mhz
 
 * Time the body diode on each kind of edge, while sw is below -0.4 V
@@ -92,10 +105,10 @@ let b0 = v0 lt level
 let b1 = v1 lt level
 let same = v1 eq v0
 let share = (level - v0) / (v1 - v0 + same)
-let step_in = (t0 ge 9.5u) * (t1 le 11.5u)
+let step_in = (t0 ge win_start) * (t1 le win_stop)
 let below_s = step_in * (t1 - t0) * (b0 * b1 + b0 * (1 - b1) * share + (1 - b0) * b1 * (1 - share))
 let command = v(xdut.xcore.cmp)[0,points - 2] gt vmid
-meas tran sw_min min v(sw) from=9.5u to=11.5u
+meas tran sw_min min v(sw) from=$&win_start to=$&win_stop
 let falls = mean(rises) * length(rises)
 if falls < 1
   echo "error: the switch node never switched"
@@ -104,6 +117,19 @@ end
 let diode_ns = mean(below_s * (1 - command)) * length(below_s) / falls * 1e9
 let diode_rise_ns = mean(below_s * command) * length(below_s) / falls * 1e9
 let sw_min_v = sw_min
-print diode_ns diode_rise_ns sw_min_v
+
+* Take the charge that the PMOS draws beyond the inductor current on a rising edge
+* It holds the switch node's charge and any overlap with the NMOS. A deck that sets
+* edge_inputs_given defines the PMOS current itself, as the tests do.
+if $?edge_inputs_given = 0
+  let edge_p_ids = @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ids]
+end
+let edge_excess = edge_p_ids - i(lbuck)
+let edge_excess = (edge_excess + abs(edge_excess)) / 2
+let e0 = edge_excess[0,points - 2]
+let e1 = edge_excess[1,points - 1]
+let edge_q = mean(step_in * (t1 - t0) * (e0 + e1) / 2) * length(step_in)
+let rise_charge_nc = edge_q / falls * 1e9
+print diode_ns diode_rise_ns rise_charge_nc sw_min_v
 .endc
 .end

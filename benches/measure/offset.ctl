@@ -22,8 +22,9 @@ end
 meas tran after avg vin from=8.5u to=9u
 let offset_untrimmed_mv = 1000 * abs(before)
 let offset_mv = 1000 * abs(after)
+let offset_untrimmed_signed_mv = 1000 * before
+let offset_signed_mv = 1000 * after
 
-
-print offset_mv offset_untrimmed_mv trim_code
+print offset_mv offset_untrimmed_mv trim_code offset_signed_mv offset_untrimmed_signed_mv
 .endc
 .end

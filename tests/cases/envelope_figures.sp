@@ -1,6 +1,7 @@
 envelope figures on known signals
 
 .csparam load_ohm=20
+.csparam vdd_corner=3.0
 
 * Supplies: 0.2 W from the battery, nothing from vdig
 vbat bat 0 3.3
@@ -13,24 +14,28 @@ rdig digs 0 1meg
 vrst rst_n 0 pwl(0 0 1.5u 0 1.501u 1.2)
 vdone done 0 pwl(0 0 8u 0 8.001u 1.2)
 
-* Output 12 mV above the envelope before 9 us, then 30 mV of 3 MHz away from it
+* Output 12 mV above the envelope before 8.5 us, then 30 mV of 3 MHz away from it
 venv envs 0 sin(1.5 0.5 1meg)
 renv envs env 50
 venv_out vtrack 0 sin(1.5 0.5 1meg)
-verr verr 0 sin(0 0.03 3meg 9u)
-vdc vdc 0 pwl(0 12m 9u 12m 9.001u 0)
+verr verr 0 sin(0 0.03 3meg 8.5u)
+vdc vdc 0 pwl(0 12m 8.5u 12m 8.501u 0)
 bout vout 0 v=v(vtrack)+v(verr)+v(vdc)
 rload vout 0 20
 
-* Inductor carrying 50 mA
-ifeed 0 lx 50m
-lbuck lx 0 1u
+* Inductor carrying 50 mA from sw
+lbuck sw lx 1u
+ifeed lx 0 50m
 
 * Switch node at 40 MHz, 1 ns below -0.4 V after each fall down to -1.2 V, 0.56 ns before each rise
 vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)
 vswb swb 0 pulse(0 -1.2 13n 0.3n 0.3n 0.6n 25n)
 vswc swc 0 pulse(0 -1.0 23.6n 0.3n 0.3n 0.2n 25n)
 bsw sw 0 v=v(swa)+v(swb)+v(swc)
+
+* PMOS current, 100 mA above the inductor's for 0.6 ns on each rise
+ipid 0 pid pulse(0.05 0.15 23.1n 0.1n 0.1n 0.5n 25n)
+vpid pid 0 0
 
 * Comparator command, high from just before each rise to after the fall
 vcmp cmp_level 0 pulse(0 3.3 23n 0.1n 0.1n 12.8n 25n)
@@ -56,10 +61,12 @@ vinn inn 0 0.75
 vinp inp inn 0.8m
 .ends
 
-.tran 0.2n 11.5u 0 1n
+.tran 0.2n 10u 0 1n
 
 .control
 run
+set edge_inputs_given
+let edge_p_ids = i(vpid)
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/envelope.ctl
 .endc

@@ -56,6 +56,25 @@ The first circuit had about 50 nH at zero current, and the plan asks for about h
 
 The ripple target is at most 35 mV rms at every corner, and the first stage does not slew while each input device keeps at least 5% of the tail. The ripple is the op-amp's output impedance at the switching frequency times the ripple current, so this bench is the quickest check of a change to the output stage or the compensation.
 
+The bench takes its output level from the parameter vout, and sets the switch node's duty cycle and the load current from it. To run it at another level, run the deck that `make sim` wrote again in its run folder with the level defined, for example:
+
+```
+make sim BENCH=opamp_square CORNER=slow
+cd build/runs/opamp_square_slow && PDK=ihp-sg13g2 ngspice -D square_vout=0.7 -b deck.sp
+```
+
+At 0.7 V the inductor's slope is steepest while the PMOS is on, which is where the no-slewing target is set. The table gives a run of the working tree of 2026-12-21 on the 8-core machine, on the schematics, at 0.7 V at typ and slow. The fast corner was not run at 0.7 V then.
+
+| Figure | typ, 0.7 V | slow, 0.7 V |
+|---|---|---|
+| Mean output (V) | 0.695 | 0.695 |
+| Output ripple (mV rms) | 22.7 | 20.1 |
+| Op-amp current (mA peak to peak) | 13.0 | 12.9 |
+| Slew at the NMOS and PMOS output gates (V/us) | 70.3 and 63.9 | 65.6 and 61.5 |
+| Smallest share of the tail in either input device (%) | 41.0 | 41.9 |
+
+Both meet the ripple target and keep the first stage out of slewing. The same run at 1.5 V repeated the figures above at typ and those of the crossings record at slow.
+
 ## Op-amp output swing
 
 `opamp_swing` compares the closed-loop output at 25 mA sourced and sunk with the unloaded output at the same level, at tracking bias.
