@@ -77,7 +77,10 @@ Other targets:
 | `make` | netlists every leaf schematic and compiles the calibration logic |
 | `make sim BENCH=NAME CORNER=typ` | any bench of `benches/` or `benches/blocks/` at one corner, in `build/runs/` |
 | `make blocks CORNER=typ` | every block bench at one corner |
-| `make crossings` | every block bench, the loop and the noise bench at the three corners and five crossings, written to `doc/crossings.md` |
+| `make crossings JOBS=8` | every block bench, the loop, the noise and the envelope bench at the three corners and five crossings, eight at a time, written to `doc/crossings.md` |
+| `make offset-stats RUN="NAME"` | the offset bench over 30 mismatch samples at one corner, two at a time, written to `doc/offset_stats.md` |
+| `make sweep-design` | fits the averaged model at each level of the op-amp's tracking currents, the switch width and the hysteresis band, sweeps their combinations at typ, slow and fast, and writes the sweep into `doc/losses.md` |
+| `tclsh scripts/losses.tcl "NAME" doc/losses.md LOG...` | writes the loss table of `doc/losses.md` from the envelope logs of typ, slow and fast |
 | `make logic-bench` | the calibration logic's self-checking Icarus bench |
 | `make flow` | the calibration logic through the kit's OpenROAD flow, with its slack at the slow and fast corners |
 | `make datasheet RUN="NAME"` | writes the specification rows of the last sign-off run and the efficiency sweep's record into `doc/datasheet.md` |
@@ -117,5 +120,5 @@ While rst_n is low the logic holds the trim at code 32 with the switcher off. It
 | `scripts/` | the layout script, the finger merge of the extracted netlists, the OpenROAD flow script, the crossings record, the model's fit and sweep, the plots and the datasheet's generated parts |
 | `flow/` | the OpenROAD flow configuration of the logic |
 | `signoff/` | the sign-off configurations (the whole circuit, and the drawn op-amp and trim DAC), the locked limits and the pending list |
-| `doc/` | the datasheet with its plots, the model and its sweep, the review findings, the bias table, the layout, the block benches over corners and crossings, and one note for each design failure met |
+| `doc/` | the datasheet with its plots, the model and its sweep, the loss table with the design sweep, the offset statistics, the review findings, the bias table, the layout, the block benches over corners and crossings, and one note for each design failure met |
 | `tests/` | the project's own tests of its measurements and scripts, and the planted faults |

@@ -69,10 +69,10 @@ A figure that a bench prints once for each of several cases is given as its smal
 
 | Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| cin_ff | 15.74 | 14.8 | 16.7 | 14.92 | 16.3 | 16.62 | 14.8 | 16.7 |
-| idle_in_high_ua | 0.3391 | 0.3079 | 0.3931 | 0.3092 | 0.3237 | 0.3722 | 0.3079 | 0.3931 |
-| idle_in_low_ua | 0.345 | 0.3133 | 0.4337 | 0.3169 | 0.3512 | 0.3821 | 0.3133 | 0.4337 |
-| idle_disabled_ua | 0.3351 | 0.3024 | 0.3996 | 0.3102 | 0.3341 | 0.365 | 0.3024 | 0.3996 |
+| cin_ff | 15.73 | 14.82 | 16.67 | 14.92 | 16.3 | 16.59 | 14.82 | 16.67 |
+| idle_in_high_ua | 88.79 | 67.94 | 108.8 | 55.69 | 73.79 | 136.1 | 67.2 | 109.7 |
+| idle_in_low_ua | 88.71 | 67.3 | 109.2 | 54.8 | 73.93 | 136.8 | 67.29 | 109.2 |
+| idle_disabled_ua | 118.8 | 103.5 | 135.1 | 108.2 | 96.78 | 159.7 | 90.99 | 149.2 |
 
 ## feedback_network
 
@@ -94,8 +94,8 @@ A figure that a bench prints once for each of several cases is given as its smal
 
 | Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| delay_rise_ns | 0.5115 | 0.6947 | 0.3888 | 0.7095 | 0.5206 | 0.3697 | 0.6947 | 0.3888 |
-| delay_fall_ns | 1.257 | 1.616 | 1.071 | 1.929 | 1.433 | 0.8509 | 1.616 | 1.071 |
+| delay_rise_ns | 0.5114 | 0.6947 | 0.3888 | 0.7095 | 0.5206 | 0.3697 | 0.6947 | 0.3888 |
+| delay_fall_ns | 1.257 | 1.617 | 1.071 | 1.929 | 1.433 | 0.8535 | 1.617 | 1.071 |
 | delay_outb_ns | 1.843 | 2.191 | 1.683 | 2.67 | 2.15 | 1.339 | 2.191 | 1.683 |
 | cin_ff | 29.16 | 26.2 | 31.55 | 27.05 | 30.5 | 31.33 | 26.2 | 31.55 |
 | idle_vdd_na | 72.6 | 66 | 79.48 | 66.01 | 66.2 | 79.21 | 66 | 79.48 |
@@ -105,20 +105,20 @@ A figure that a bench prints once for each of several cases is given as its smal
 
 | Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| read_gain_mv_per_mv | 50.72 to 79.34 | 57.63 to 88.11 | 42.24 to 66.56 | 37.39 to 57.68 | 40.13 to 67.46 | 66.59 to 103.9 | 58.23 to 88.09 | 42.06 to 66.57 |
+| read_gain_mv_per_mv | 50.72 to 79.34 | 57.62 to 88.11 | 42.25 to 66.56 | 37.39 to 57.68 | 40.13 to 67.46 | 66.59 to 103.9 | 58.22 to 88.09 | 42.06 to 66.57 |
 | residual_balance_mv | -0.8418 to -0.3914 | -1.063 to -0.2934 | -0.2669 to -0.05539 | 1.604 to 2.804 | -0.5699 to -0.2769 | -2.976 to -2.784 | -1.063 to -0.2934 | -0.2669 to -0.05264 |
 
 ## opamp_square
 
 | Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| ripple_rms_mv | 27.4 | 23.61 | 33.25 | 32.35 | 30.04 | 23.76 | 24.22 | 32.27 |
+| ripple_rms_mv | 27.4 | 23.61 | 33.25 | 32.39 | 30.04 | 23.76 | 24.22 | 32.32 |
 | opamp_ipp_ma | 18.56 | 16.73 | 19.78 | 15.95 | 15.87 | 20.57 | 16.59 | 19.92 |
-| opamp_iavg_ma | -0.1285 | -0.1037 | 0.03521 | 1.595 | -0.3161 | -1.811 | -0.6783 | 0.5898 |
+| opamp_iavg_ma | -0.1284 | -0.1037 | 0.03532 | 1.595 | -0.3159 | -1.811 | -0.6782 | 0.5899 |
 | vout_mean_v | 1.49 | 1.49 | 1.49 | 1.495 | 1.489 | 1.485 | 1.488 | 1.492 |
 | pair_share_min_pct | 40.72 | 40.25 | 40.94 | 39.8 | 40.25 | 41.29 | 40.62 | 40.54 |
-| gate_n_slew_v_us | 72.94 | 68.47 | 78.22 | 73.64 | 68.21 | 70.62 | 67.55 | 79.16 |
-| gate_p_slew_v_us | 83.32 | 85.81 | 83.65 | 98.24 | 88.03 | 70.33 | 86.08 | 83.55 |
+| gate_n_slew_v_us | 72.94 | 68.47 | 78.21 | 73.64 | 68.21 | 70.61 | 67.55 | 79.16 |
+| gate_p_slew_v_us | 83.32 | 85.81 | 83.65 | 98.24 | 88.02 | 70.33 | 86.06 | 83.55 |
 | gates_slew | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## opamp_swing
@@ -142,47 +142,47 @@ A figure that a bench prints once for each of several cases is given as its smal
 
 | Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| loss_pj | 1075 | 999.1 | 1148 | 899.3 | 1042 | 1144 | 998.6 | 1147 |
-| il_avg_ma | 118.5 | 111.5 | 120.8 | 88.74 | 110.9 | 142.2 | 111.5 | 120.8 |
-| cond_pj | 607.1 | 584 | 612.5 | 476.1 | 583 | 644.7 | 583.8 | 612.1 |
-| switching_pj | 468.4 | 415 | 535.6 | 423.2 | 459.1 | 499.6 | 414.8 | 535.3 |
-| diode_ns | 0.318 | 0.3487 | 0.3282 | 0.4793 | 0.4142 | 0.2205 | 0.3486 | 0.3239 |
-| diode_rise_ns | 0.9946 | 1.102 | 0.9562 | 1.398 | 1.169 | 0.7408 | 1.103 | 0.9561 |
-| shoot_through_pj | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| shoot_through_peak_ma | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| dead_time_rise_ns | 0.7966 | 0.897 | 0.7545 | 1.132 | 0.926 | 0.584 | 0.897 | 0.7545 |
-| dead_time_fall_ns | 0.1919 | 0.2166 | 0.1778 | 0.2893 | 0.2408 | 0.131 | 0.2162 | 0.1792 |
-| gp_fall_ns | 0.3559 | 0.3502 | 0.3715 | 0.4664 | 0.4164 | 0.2838 | 0.3501 | 0.3715 |
-| gp_rise_ns | 0.3054 | 0.3067 | 0.3238 | 0.3984 | 0.3502 | 0.2476 | 0.3067 | 0.3238 |
-| gn_fall_ns | 0.2206 | 0.2157 | 0.2342 | 0.282 | 0.2501 | 0.1818 | 0.2158 | 0.2342 |
-| gn_rise_ns | 0.2845 | 0.2963 | 0.2906 | 0.3718 | 0.3198 | 0.2281 | 0.2962 | 0.2907 |
-| gate_edge_gp_ns | 0.3559 | 0.3502 | 0.3715 | 0.4664 | 0.4164 | 0.2838 | 0.3501 | 0.3715 |
-| gate_edge_gn_ns | 0.2845 | 0.2963 | 0.2906 | 0.3718 | 0.3198 | 0.2281 | 0.2962 | 0.2907 |
-| delay_ns | 1.362 | 1.45 | 1.344 | 1.864 | 1.567 | 1.04 | 1.45 | 1.344 |
-| delay_make_ns | 2.238 | 2.423 | 2.192 | 3.08 | 2.563 | 1.701 | 2.423 | 2.192 |
+| loss_pj | 1250 | 1082 | 1454 | 1074 | 1163 | 1339 | 1044 | 1627 |
+| il_avg_ma | 134.2 | 126.8 | 136.9 | 107 | 126.5 | 154.3 | 124.9 | 139.4 |
+| cond_pj | 820.4 | 782.2 | 833.5 | 741.5 | 800.1 | 787.7 | 755.1 | 886.4 |
+| switching_pj | 430 | 299.7 | 620.5 | 332.6 | 362.9 | 551 | 289 | 740.2 |
+| diode_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| diode_rise_ns | 0 | 0.05404 | 0.005625 | 0.05063 | 0.045 | 0 | 0.0841 | 0 |
+| shoot_through_pj | 71.64 | 22.51 | 145.6 | 41.07 | 32.7 | 107.9 | 14.95 | 259.1 |
+| shoot_through_peak_ma | 270.9 | 125.4 | 358.6 | 150 | 155.1 | 415.5 | 51.75 | 396.6 |
+| dead_time_rise_ns | -0.5324 | -0.4197 | -0.5941 | -0.6896 | -0.5019 | -0.4035 | -0.0584 | -0.6791 |
+| dead_time_fall_ns | -0.223 | -0.2248 | -0.232 | -0.2738 | -0.231 | -0.1872 | -0.2247 | -0.2317 |
+| gp_fall_ns | 0.3586 | 0.3622 | 0.3846 | 0.4646 | 0.4509 | 0.295 | 0.4142 | 0.3597 |
+| gp_rise_ns | 0.2787 | 0.2793 | 0.2942 | 0.3626 | 0.3225 | 0.2242 | 0.2794 | 0.2942 |
+| gn_fall_ns | 0.2691 | 0.409 | 0.262 | 0.3406 | 0.4398 | 0.2551 | 0.3908 | 0.2604 |
+| gn_rise_ns | 0.367 | 0.3833 | 0.3733 | 0.4888 | 0.42 | 0.2873 | 0.3836 | 0.3732 |
+| gate_edge_gp_ns | 0.3586 | 0.3622 | 0.3846 | 0.4646 | 0.4509 | 0.295 | 0.4142 | 0.3597 |
+| gate_edge_gn_ns | 0.367 | 0.409 | 0.3733 | 0.4888 | 0.4398 | 0.2873 | 0.3908 | 0.3732 |
+| delay_ns | 2.646 | 2.933 | 2.561 | 3.631 | 3.143 | 2.049 | 2.909 | 2.386 |
+| delay_make_ns | 2.357 | 2.757 | 2.233 | 3.236 | 2.911 | 1.857 | 3.105 | 1.96 |
 
 ## power_switching
 
 | Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| loss_pj | 193.4 | 190.6 | 267.1 | 179.8 | 204 | 269.4 | 190.7 | 267.1 |
-| il_avg_ma | -0.2634 | -19.01 | 8.718 | -12.26 | -17.18 | 10.25 | -19.01 | 8.718 |
-| cond_pj | 1.153 | 16.7 | 4.573 | 9.546 | 14.16 | 4.392 | 16.7 | 4.573 |
-| switching_pj | 192.2 | 173.9 | 262.5 | 170.2 | 189.9 | 265 | 173.9 | 262.5 |
+| loss_pj | 420.4 | 404 | 574.5 | 480.9 | 457.5 | 504.9 | 401.8 | 712.9 |
+| il_avg_ma | -25.72 | -56.7 | 5.016 | -53.45 | -54.65 | 7.93 | -58.54 | 7.713 |
+| cond_pj | 29.38 | 149.3 | 2.682 | 177.4 | 145.7 | 3.209 | 158.8 | 4.161 |
+| switching_pj | 391 | 254.7 | 571.8 | 303.4 | 311.8 | 501.7 | 243 | 708.8 |
 | diode_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| diode_rise_ns | 0 | 0 | 0 | 0 | 0 | 0.5922 | 0 | 0 |
-| shoot_through_pj | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| shoot_through_peak_ma | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| dead_time_rise_ns | 0.784 | 0.8886 | 0.7448 | 1.119 | 0.9064 | 0.577 | 0.8889 | 0.7448 |
-| dead_time_fall_ns | 0.2045 | 0.2234 | 0.1999 | 0.3003 | 0.2594 | 0.1459 | 0.2234 | 0.1999 |
-| gp_fall_ns | 0.3298 | 0.3208 | 0.3677 | 0.4242 | 0.3785 | 0.2849 | 0.3201 | 0.3677 |
-| gp_rise_ns | 0.3032 | 0.2902 | 0.3151 | 0.3853 | 0.329 | 0.2411 | 0.2902 | 0.3151 |
-| gn_fall_ns | 0.2484 | 0.247 | 0.2601 | 0.3248 | 0.2915 | 0.1988 | 0.2469 | 0.2601 |
-| gn_rise_ns | 0.3395 | 0.3717 | 0.3284 | 0.4705 | 0.4024 | 0.259 | 0.3717 | 0.3284 |
-| gate_edge_gp_ns | 0.3298 | 0.3208 | 0.3677 | 0.4242 | 0.3785 | 0.2849 | 0.3201 | 0.3677 |
-| gate_edge_gn_ns | 0.3395 | 0.3717 | 0.3284 | 0.4705 | 0.4024 | 0.259 | 0.3717 | 0.3284 |
-| delay_ns | 1.349 | 1.432 | 1.335 | 1.843 | 1.547 | 1.032 | 1.432 | 1.335 |
-| delay_make_ns | 2.257 | 2.443 | 2.232 | 3.109 | 2.588 | 1.728 | 2.443 | 2.232 |
+| diode_rise_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| shoot_through_pj | 121.2 | 52.61 | 190 | 92.33 | 77.19 | 123.7 | 38.76 | 329.2 |
+| shoot_through_peak_ma | 374.9 | 219.8 | 439.6 | 239.2 | 247.2 | 497.4 | 125.6 | 484.7 |
+| dead_time_rise_ns | -0.5254 | -0.41 | -0.5885 | -0.6758 | -0.4876 | -0.3995 | -0.1366 | -0.6739 |
+| dead_time_fall_ns | -0.2438 | -0.2566 | -0.2459 | -0.3194 | -0.2623 | -0.1961 | -0.257 | -0.2457 |
+| gp_fall_ns | 0.366 | 0.435 | 0.391 | 0.4837 | 0.5418 | 0.3029 | 0.4173 | 0.3634 |
+| gp_rise_ns | 0.2989 | 0.31 | 0.3089 | 0.4058 | 0.3538 | 0.2338 | 0.3105 | 0.3085 |
+| gn_fall_ns | 0.2561 | 0.3995 | 0.2539 | 0.3164 | 0.4283 | 0.2527 | 0.4609 | 0.2528 |
+| gn_rise_ns | 0.3664 | 0.3845 | 0.3714 | 0.4889 | 0.4182 | 0.2859 | 0.3846 | 0.3715 |
+| gate_edge_gp_ns | 0.366 | 0.435 | 0.391 | 0.4837 | 0.5418 | 0.3029 | 0.4173 | 0.3634 |
+| gate_edge_gn_ns | 0.3664 | 0.3995 | 0.3714 | 0.4889 | 0.4283 | 0.2859 | 0.4609 | 0.3715 |
+| delay_ns | 2.641 | 2.93 | 2.557 | 3.619 | 3.135 | 2.047 | 2.926 | 2.382 |
+| delay_make_ns | 2.358 | 2.759 | 2.235 | 3.237 | 2.915 | 1.858 | 3.153 | 1.961 |
 
 ## sense_step
 
@@ -237,6 +237,42 @@ A figure that a bench prints once for each of several cases is given as its smal
 |---|---|---|---|---|---|---|---|---|
 | noise_nv | 9.163 to 9.828 | 8.626 to 9.189 | 9.74 to 10.55 | 10.49 to 11.36 | 9.784 to 10.61 | 8.031 to 8.543 | 8.118 to 8.731 | 10.34 to 11.08 |
 
+## envelope
+
+| Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|---|
+| efficiency_pct | 68.15 | 70.2 | 64.73 | 68.6 | 69.53 | 65.44 | failed | 64.83 |
+| tracking_mv | 24.76 | 20.83 | 29.76 | 28.39 | 26.25 | 22 | failed | 29.65 |
+| switcher_share_pct | 96.07 | 95.11 | 96.56 | 94.52 | 95.11 | 96.86 | failed | 96.61 |
+| cal_cycles | 26 | 26 | 26 | 26 | 26 | 26 | failed | 26 |
+| trim_code | 31 | 31 | 31 | 29 | 31 | 34 | failed | 31 |
+| dc_error_mv | -0.5431 | -1.513 | 0.2033 | -5.674 | 3.462 | 3.073 | failed | 1.227 |
+| offset_tracking_mv | 0.08023 | 0.7915 | 0.1374 | 4.134 | 2.813 | 2.066 | failed | 0.9521 |
+| vgs_p_peak_v | 3.313 | 3.013 | 3.612 | 3.013 | 3.012 | 3.613 | failed | 3.612 |
+| vgd_p_peak_v | 3.502 | 3.189 | 3.805 | 3.363 | 3.193 | 4.139 | failed | 3.8 |
+| vgs_n_peak_v | 3.4 | 3.093 | 3.709 | 3.099 | 3.094 | 3.698 | failed | 3.71 |
+| vgd_n_peak_v | 3.463 | 3.149 | 3.779 | 3.221 | 3.193 | 3.722 | failed | 3.779 |
+| gate_excess_v | 0.202 | 0.1894 | 0.2046 | 0.3633 | 0.1931 | 0.5392 | failed | 0.1998 |
+| switching_mhz | 28 | 27 | 27 | 21 | 23 | 33 | failed | 28 |
+| diode_ns | 0 | 0 | 0 | 0 | 0 | 0 | failed | 0 |
+| diode_rise_ns | 0 | 0 | 0 | 0.003468 | 0 | 0 | failed | 0 |
+| rise_charge_nc | 0.02116 | 0.01314 | 0.03303 | 0.01378 | 0.01934 | 0.0354 | failed | 0.03024 |
+| sw_min_v | -0.2032 | -0.2129 | -0.1988 | -0.4236 | -0.242 | -0.2002 | failed | -0.1825 |
+| loss_inductor_mw | 8.582 | 8.406 | 8.698 | 8.334 | 8.414 | 8.716 | failed | 8.714 |
+| loss_conduction_mw | 13.34 | 13.98 | 14.26 | 17.22 | 13.46 | 12.71 | failed | 14.15 |
+| loss_gate_mw | 4.371 | 2.896 | 5.78 | 2.544 | 3.078 | 6.874 | failed | 6.179 |
+| loss_diode_mw | 0 | 0 | 0 | 0.001821 | 0 | 0 | failed | 0 |
+| loss_opamp_quiescent_mw | 16.44 | 13.35 | 19.92 | 13.88 | 14.55 | 19.37 | failed | 20.08 |
+| loss_opamp_ripple_mw | 6.7 | 5.733 | 7.964 | 7.025 | 6.598 | 6.318 | failed | 7.377 |
+| loss_bias_mw | 0.2006 | 0.1816 | 0.2196 | 0.1814 | 0.182 | 0.2201 | failed | 0.2196 |
+| loss_rest_mw | 5.945 | 4.829 | 7.179 | 4.551 | 5.068 | 7.87 | failed | 7.165 |
+| stored_mw | -0.7171 | 0.4468 | 1.328 | -1.497 | 0.4222 | 0.008986 | failed | -1.041 |
+| loss_total_mw | 54.74 | 49.75 | 65.2 | 52.16 | 51.69 | 61.89 | failed | 62.65 |
+| loss_sum_mw | 54.86 | 49.82 | 65.35 | 52.24 | 51.77 | 62.09 | failed | 62.85 |
+| loss_balance_pct | 0.2301 | 0.1488 | 0.2327 | 0.1569 | 0.1632 | 0.3207 | failed | 0.309 |
+
+At slow_bcs the run failed: error: the transient stopped at 9.79449E-06 s.
+
 ## Misses
 
 Every figure below is held to its bound at each corner and crossing, and in each case that its bench prints. The list after the table is generated with the tables.
@@ -264,8 +300,14 @@ Every figure below is held to its bound at each corner and crossing, and in each
 | power_switching | gate_edge_gn_ns | at most 0.5 | the gate edge target |
 | damper_on | r_on_min_ohm | at least 300 | the damper's on resistance target |
 | damper_on | r_on_max_ohm | at most 700 | the damper's on resistance target |
+| envelope | efficiency_pct | at least 55 | the specification's efficiency |
+| envelope | tracking_mv | at most 50 | the specification's tracking error |
+| envelope | cal_cycles | at most 64 | the specification's calibration time |
+| envelope | gate_excess_v | at most 0.4 | the gate stress row |
 
-No figure misses.
+- At slow_bcs the envelope bench failed (error: the transient stopped at 9.79449E-06 s), so none of its figures count.
+- At fast_hot_low gate_edge_gp_ns of the power_switching bench is 0.5418, which misses the gate edge target, against at most 0.5.
+- At fast_cold gate_excess_v of the envelope bench is 0.5392, which misses the gate stress row, against at most 0.4.
 
 ## Findings
 

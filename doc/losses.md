@@ -75,22 +75,22 @@ The saved device vectors cost no measurable time. The short copy at typ took 420
 
 <!-- losses begin -->
 
-Figures from short copies of the envelope deck at each corner (a run of the working tree of 2026-12-21 on this machine, run to 10.2 us, window 9.1 to 10.1 us, op-amp and trim DAC extracted, with the eleven op-amp devices that the losses read renamed by hand to their schematic names), written by scripts/losses.tcl from build/losses/short_typ/run.log, build/losses/short_slow/run.log, build/losses/short_fast/run.log.
+Figures from the envelope bench of commit 7059b67 run with make sim at typ, slow and fast on the 8-core machine, with the crossing runs beside it, written by scripts/losses.tcl from build/runs/envelope_typ/run.log, build/runs/envelope_slow/run.log, build/runs/envelope_fast/run.log.
 
 | Loss (mW) | typ | slow | fast |
 |---|---|---|---|
-| Inductor resistance | 8.65 | 8.42 | 8.72 |
-| Switch conduction | 11.90 | 13.38 | 11.40 |
-| Gate drive | 3.82 | 2.62 | 5.07 |
-| Body diode | 2.15 | 2.30 | 2.03 |
-| Op-amp quiescent | 16.53 | 13.35 | 19.88 |
-| Op-amp ripple current | 6.34 | 5.64 | 7.79 |
+| Inductor resistance | 8.58 | 8.41 | 8.70 |
+| Switch conduction | 13.34 | 13.98 | 14.26 |
+| Gate drive | 4.37 | 2.90 | 5.78 |
+| Body diode | 0.00 | 0.00 | 0.00 |
+| Op-amp quiescent | 16.44 | 13.35 | 19.92 |
+| Op-amp ripple current | 6.70 | 5.73 | 7.96 |
 | Bias | 0.20 | 0.18 | 0.22 |
-| Rest | 5.18 | 4.41 | 6.12 |
-| Energy gained by the inductor | 0.74 | -0.61 | -1.50 |
-| Sum | 55.50 | 49.69 | 59.74 |
-| Supply less load | 55.35 | 49.60 | 59.54 |
-| Sum against supply less load (%) | 0.28 | 0.18 | 0.33 |
+| Rest | 5.95 | 4.83 | 7.18 |
+| Energy gained by the inductor | -0.72 | 0.45 | 1.33 |
+| Sum | 54.86 | 49.82 | 65.35 |
+| Supply less load | 54.74 | 49.75 | 65.20 |
+| Sum against supply less load (%) | 0.23 | 0.15 | 0.23 |
 
 <!-- losses end -->
 
