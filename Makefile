@@ -82,7 +82,7 @@ crossing.%:
 # A shell loop reads them, because mawk buffers a pipe and would hold every line to the end of the run.
 TB_TYP_FIGURES := efficiency_pct|tracking_mv|switcher_share_pct|switching_mhz|cal_cycles|trim_code
 tb-typ: all
-	@echo "tb-typ runs the envelope bench at typ for about eight minutes, its log is $(BUILD)/runs/envelope_typ/run.log"
+	@echo "tb-typ runs the envelope bench at typ for about seven minutes, its log is $(BUILD)/runs/envelope_typ/run.log"
 	@$(MAKE) --no-print-directory sim BENCH=envelope CORNER=typ 2>&1 | { missing=1; extracted=; \
 	  while IFS= read -r line; do \
 	    case "$$line" in \

@@ -57,7 +57,15 @@ rload vout 0 {rload}
 
 .control
 set num_threads=1
+
+* Tighten the step control for the stop only
+* The zero-current comparator crosses its trip at 3 mV/ns, and at reltol 1e-3 some corners stopped
+* there with "timestep too small". The 250 ns of the stop cost little at 1e-4.
+stop when time > 9.74u
 run
+delete all
+option reltol=1e-4
+resume
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/envelope.ctl
 source $ROOT/benches/measure/losses.ctl

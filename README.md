@@ -40,23 +40,23 @@ The op-amp and trim DAC are drawn and simulated from their extracted layout (cap
 | Op-amp and trim DAC DRC errors, LVS | 0, match | 0, match | | | Magic, netgen, KLayout | met |
 | Averaged model against transistors, efficiency (points) | at most 3 | 0.40 | 0.38 | 0.69 | model fitted from block runs, transistors with the op-amp extracted | met |
 
-The offset rows give the worst sample at each corner. The switching frequency is 26 to 28.5 MHz in the 20 ohm runs and 18.5 to 23.5 MHz into 10 ohm, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. Over the 0.5 us before the sine, at tracking bias, the mean of vout - env is -1.6 to +4.9 mV and the trimmed offset 0.08 to 1.15 mV over the nominal and mismatch envelope runs. The body diode conducts for 0.23 to 0.38 ns per falling edge and 0.90 to 1.14 ns per rising edge. The tracking error is at most 30.7 mV at any corner, against a design target of 40 mV.
+The offset rows give the worst sample at each corner. The switching frequency is @FSW@ MHz in the 20 ohm runs, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. The body diode conducts on no edge of the measured period, the PMOS draws @QRISE@ nC beyond the inductor current on each rising edge, and the largest power-gate voltage from done to the end of the stop is @GX_TYP@, @GX_SLOW@ and @GX_FAST@ V above the supply at typ, slow and fast (the gate-stress row below). The tracking error is at most @TRK_MAX@ mV at any corner, against a design target of 40 mV. Efficiency and tracking are measured over one period of the envelope, with the inductor's energy gain over the period taken out of the supply power, which moves them by 0.06 points and 0.09 mV against two periods at typ (see the design note on the window).
 
-The averaged model, fitted from block runs at each corner, gave 67.63, 69.67 and 65.19% on the test envelope at typ, slow and fast, against 68.04, 70.05 and 65.88% from the transistor run inside the same bench, so it agrees within 0.7 points against the specification's 3. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet.
+The averaged model, fitted from block runs at each corner, gave @MOD_TYP@, @MOD_SLOW@ and @MOD_FAST@% on the test envelope at typ, slow and fast, against @TR_TYP@, @TR_SLOW@ and @TR_FAST@% from the transistor run inside the same bench, so it agrees within @MOD_ERR@ points against the specification's 3. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet. `doc/losses.md` divides the loss at each corner among the inductor, the switches, the gate drive, the op-amp, the bias and the rest, and holds the model's sweep of the op-amp's tracking currents, the switch width and the hysteresis band, which found no point that reaches 71% at typ and 69% at every corner with at most 40 mV of tracking error.
 
-The whole `.ci/run` took 36.2 minutes on this 8-core machine, over the 30-minute aim, with up to eight simulations running at once and other work beside it. Its slowest envelope run took 10.9 minutes under that load, against the plan's 6 minutes, and each model bench took 12.5 to 12.8 minutes, most of it in its transistor envelope run. Its 56 simulations took 218 minutes in all, each timed from its deck to the end of its log (the runs of the faults and of the drawn cells' configuration included). An earlier clean-clone run of commit 3a02a46, with the same benches and nothing else on the machine, took 29.3 minutes and 178 minutes of simulation. That sum is at or above the 200-minute budget that keeps CI within its 120 minutes on two cores, so it stands in the pending list. The 18 envelope runs make up most of it.
+@RUNTIME@
 
-The power devices' gates are overstressed. In each dead time the body diode of the NMOS pulls sw down to -1.5 to -2.0 V while the PMOS gate sits at vdd, so the PMOS sees up to 4.57 V from gate to drain at the typical corner and 4.98 V at the fast one, against the 3.3 V rating of the hv gate. The falling edge's dead time was cut to about 0.25 ns, and the rising edge's, about 1 ns, now sets the peak. At the fast corner the gates also see 3.6 V from gate to source while the switch is on, for the whole on time. The envelope bench prints the four peak gate voltages at every corner.
+The rising edge's handover and the stop are closed by the dead-time buffer, so the power gates see their supply plus the drop of the switch that is on. At a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, above the 3.3 V rating of the hv gate, which signoff does not check. Into 10 ohm and at 2 MHz, outside the gate-stress row, the excess reached @GX_10@ and @GX_2M@ V (`doc/datasheet.md`, Gate stress).
 
 Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. The halved diode also moves the model, because the op-amp's quiescent current is one of its fitted parameters. At the typical corner it raises the fitted op-amp supply at tracking bias from 4.90 to 8.34 mA, and the model's efficiency falls from 67.63 to 64.00% (`doc/model.md`). `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
 
-The only item left in `signoff/pending` is the sign-off runtime above, which is the project's own item and gates nothing.
+@PENDING@
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, OpenVAF, Magic, netgen and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`. `make plots` also needs Python 3 with its venv module and access to PyPI, because it installs matplotlib into the build folder. `doc/datasheet.md` is the user guide of the IP, with the specification's rows at every corner, the efficiency sweep and the plots.
 
-Each target below was run once, in the order of the table, in a clean clone of commit 3702d3d with an empty HOME on the 8-core machine. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
+Each target below was run once, in the order of the table, in a clean clone of commit 3702d3d with an empty HOME on the 8-core machine. Since then `make opamp-pex` prints a line for each merged netlist that says how many devices took their schematic names, and `make tb-typ` says first that it runs for about seven minutes and where its log is, and which netlists the op-amp and trim DAC come from. Neither was run again in a clean clone. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
 
 | Target | What it does | What it printed |
 |---|---|---|

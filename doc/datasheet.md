@@ -181,9 +181,11 @@ The op-amp's closed-loop output impedance at zero op-amp current and vout 1.5 V,
 
 The drawn op-amp with its replica, and the trim DAC, as the layout script places them. `make plots` draws the picture again from the GDS files that `make opamp-layout` writes into `build/layout/`.
 
-## Gate overstress
+## Gate stress
 
-The power devices' gates are stressed beyond the kit's 3.3 V rating for the hv gate, and you should take this into account for the part's lifetime. In each dead time the body diode of the NMOS pulls sw down to between -1.5 and -2.0 V while the PMOS gate still sits at vdd. The PMOS then sees up to 4.57 V from gate to drain at the typical corner and 4.98 V at the fast one, in the sign-off run of this revision. The diode conducts for 0.23 to 0.38 ns on each falling edge of sw and 0.90 to 1.14 ns on each rising edge, in a switching period of 35 to 38 ns (26 to 28.5 MHz into 20 ohm), so this peak lasts at most about 4.5% of the time while the switcher runs. At a 3.6 V supply every power gate also sees the whole supply across its oxide for nearly all the rest of the time, from gate to source while its switch is on and from gate to drain while it is off. The envelope bench prints the four peak gate voltages of the power devices at every corner.
+The dead-time buffer keeps the body diodes of the power stage from conducting, so the power gates see their supply plus the drop of the switch that is on, and no more. The envelope bench reads the four gate voltages of the power devices (gate to source and gate to drain of each) from done to the end of the stop that ends the run, and prints the largest less the corner's supply as gate_excess_v. It must be at most 0.4 V at every corner, and the design target is 0.2 V. In the sign-off run named in the rows above it was @GX_TYP@, @GX_SLOW@ and @GX_FAST@ V at typ, slow and fast, set by the NMOS channel's drop at the inductor's valley current (sw at about -0.2 V while gp sits at vdd). The body diode did not conduct on any edge of the measured period.
+
+The same bench into 10 ohm and at 2 MHz, which the gate-stress row does not cover, gave @GX_10@ V and @GX_2M@ V at their worst corner. At 10 ohm the falling edges come at up to 215 mA, above the 130 mA to which the NMOS start is timed. Note that at a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, from gate to source while its switch is on and from gate to drain while it is off, above the 3.3 V rating of the hv gate in the kit's *SG13G2 Process Specification* (sections 2.4 and 2.5).
 
 ## Running the targets
 

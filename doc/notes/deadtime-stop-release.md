@@ -5,3 +5,5 @@ Three causes were found in turn. The common-gate pair had little gain with its o
 The comparator is now a PMOS pair biased with about 0.5 mA only in a hold, switched at its supply side (MPB0), with a second gain stage, and gn must have been high for about 10 ns (RT, CT) before a release counts. The zo side of the pair (MZ2) is 10 percent wider, so it trips about 5 mV early against the 3 ns that the latch and the NMOS driver take.
 At 43 um the release came at +0.5 mA and sw still reached vdd + 0.45 V from the current that reversed during those 3 ns. At 44 um it came at +4.5 to +7 mA at typ, slow and fast, and sw fell only to -0.09 to -0.15 V before the damper took it up to vout.
 A soft release, with gn discharged by a weak NMOS, was tried to damp the ring and was dropped, because the current kept reversing while the NMOS stayed on.
+
+In the whole circuit two more faults showed. At 2 MHz the stop came in a PMOS phase, and the NMOS, armed through the three gates of the hold chain, came on 8 ns after the PMOS let go: sw fell to -1.04 V and the PMOS saw vdd + 1.03 V. The arming now takes enb and the release latch's relb directly (MPK1, MPK2, MNK1, MNK2), two gates from en, and the same run gave vdd + 0.30 V. The envelope runs at typ with the extracted op-amp and at the slow_bcs crossing also stopped with "timestep too small" at the release. Estimated wire loads of 10 fF on the hold logic's nets let both runs through.
