@@ -31,9 +31,10 @@ rbuck lx vout 1.571
 .include $ROOT/spice/cavity_tracker.spice
 
 * Tighter step control for the search's slow crossings of the comparator's trip point
+* The 2 ns step limit took fast sample 4 past a stop at 7.42 us that reltol alone did not.
 .option reltol=1e-4
 
-.tran 1n 9u 0 5n
+.tran 1n 9u 0 2n
 .save v(xdut.xcore.inp) v(xdut.xcore.inn) v(done) v(rst_n) v(digs) v(xdut.code0) v(xdut.code1)
 + v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
 

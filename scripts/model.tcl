@@ -177,10 +177,15 @@ proc fit {} {
     set sw_b [expr {$loss_b - $cond_b - $diode_pj_b}]
     set e_sw1 [expr {($sw_b - $sw_a)/($il_b - $il_a)*1e-12*1e3}]
     set e_sw0 [expr {$sw_a*1e-12 - $e_sw1*$il_a*1e-3}]
-    if {$diode_ns_b <= 0} {
-        error "power_high shows no body-diode conduction"
+    # Take the diode drop from its energy, or zero where the dead-time buffer leaves no conduction
+    # With no conduction the drop multiplies a zero time in the model, so its value does not matter.
+    if {$diode_ns_b < 0 || $diode_pj_b < 0} {
+        error "power_high gives a negative diode time or energy"
+    } elseif {$diode_ns_b > 0} {
+        set v_diode [expr {$diode_pj_b/($diode_ns_b*$il_b)}]
+    } else {
+        set v_diode 0.0
     }
-    set v_diode [expr {$diode_pj_b/($diode_ns_b*$il_b)}]
 
     # loop delays, sense path plus buffer and power stage
     set t_on [expr {($sense_rise + 0.5*($rise_a + $rise_b))*1e-9}]

@@ -241,37 +241,35 @@ A figure that a bench prints once for each of several cases is given as its smal
 
 | Figure | typ | slow | fast | slow_hot | fast_hot_low | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| efficiency_pct | 67.83 | 70.37 | 64.69 | 68.54 | 69.52 | failed | 70.31 | 64.78 |
-| tracking_mv | 24.79 | 20.88 | 29.74 | 27.92 | 26.26 | failed | 21.23 | 29.46 |
-| switcher_share_pct | 96.05 | 95.13 | 96.44 | 94.42 | 94.96 | failed | 95.26 | 96.56 |
-| cal_cycles | 26 | 26 | 26 | 26 | 26 | failed | 26 | 26 |
-| trim_code | 31 | 31 | 31 | 29 | 31 | failed | 31 | 31 |
-| dc_error_mv | -0.7173 | -1.544 | 0.2481 | -5.723 | 3.53 | failed | 0.231 | 1.077 |
-| offset_tracking_mv | 0.2184 | 0.8194 | 0.1807 | 4.197 | 2.901 | failed | 0.5827 | 0.8424 |
-| vgs_p_peak_v | 3.313 | 3.013 | 3.612 | 3.013 | 3.012 | failed | 3.013 | 3.612 |
-| vgd_p_peak_v | 3.462 | 3.148 | 3.779 | 3.221 | 3.193 | failed | 3.149 | 3.778 |
-| vgs_n_peak_v | 3.401 | 3.091 | 3.709 | 3.1 | 3.095 | failed | 3.092 | 3.71 |
-| vgd_n_peak_v | 3.463 | 3.149 | 3.779 | 3.221 | 3.193 | failed | 3.149 | 3.779 |
-| gate_excess_v | 0.1629 | 0.1486 | 0.1795 | 0.2211 | 0.1931 | failed | 0.1492 | 0.1786 |
-| switching_mhz | 28 | 27 | 27 | 21 | 23 | failed | 25 | 28 |
-| diode_ns | 0 | 0 | 0 | 0 | 0 | failed | 0 | 0 |
-| diode_rise_ns | 0 | 0 | 0 | 0.007786 | 0 | failed | 0 | 0 |
-| rise_charge_nc | 0.02148 | 0.01325 | 0.03352 | 0.0139 | 0.01954 | failed | 0.0142 | 0.03047 |
-| sw_min_v | -0.208 | -0.2237 | -0.2011 | -0.5673 | -0.241 | failed | -0.2363 | -0.1823 |
-| loss_inductor_mw | 8.58 | 8.408 | 8.677 | 8.324 | 8.387 | failed | 8.416 | 8.709 |
-| loss_conduction_mw | 13.38 | 13.98 | 14.28 | 17.29 | 13.43 | failed | 13.94 | 14.18 |
-| loss_gate_mw | 4.375 | 2.907 | 5.789 | 2.546 | 3.082 | failed | 2.784 | 6.19 |
-| loss_diode_mw | 0 | 0 | 0 | 0.004703 | 0 | failed | 0 | 0 |
-| loss_opamp_quiescent_mw | 16.45 | 13.35 | 19.92 | 13.94 | 14.55 | failed | 13.21 | 20.09 |
-| loss_opamp_ripple_mw | 6.718 | 5.736 | 8.045 | 7.068 | 6.656 | failed | 6.053 | 7.467 |
-| loss_bias_mw | 0.2006 | 0.1816 | 0.2196 | 0.1814 | 0.182 | failed | 0.1816 | 0.2196 |
-| loss_rest_mw | 5.954 | 4.859 | 7.192 | 4.558 | 5.072 | failed | 4.875 | 7.182 |
-| stored_mw | -1.009 | -0.2762 | 0.992 | 0.1742 | 0.1689 | failed | -0.4873 | -0.186 |
-| loss_total_mw | 54.52 | 49.07 | 64.97 | 54.01 | 51.45 | failed | 48.88 | 63.66 |
-| loss_sum_mw | 54.65 | 49.14 | 65.12 | 54.09 | 51.53 | failed | 48.97 | 63.85 |
-| loss_balance_pct | 0.231 | 0.1501 | 0.2328 | 0.1513 | 0.1634 | failed | 0.1785 | 0.3029 |
-
-At fast_cold the run failed: error: the transient stopped at 9.79153E-06 s.
+| efficiency_pct | 67.83 | 70.37 | 64.69 | 68.54 | 69.52 | 65.43 | 70.31 | 64.78 |
+| tracking_mv | 24.79 | 20.88 | 29.74 | 27.92 | 26.26 | 22.01 | 21.23 | 29.46 |
+| switcher_share_pct | 96.05 | 95.13 | 96.44 | 94.42 | 94.96 | 96.77 | 95.26 | 96.56 |
+| cal_cycles | 26 | 26 | 26 | 26 | 26 | 26 | 26 | 26 |
+| trim_code | 31 | 31 | 31 | 29 | 31 | 34 | 31 | 31 |
+| dc_error_mv | -0.7173 | -1.544 | 0.2481 | -5.723 | 3.53 | 3.154 | 0.231 | 1.077 |
+| offset_tracking_mv | 0.2184 | 0.8194 | 0.1807 | 4.197 | 2.901 | 2.145 | 0.5827 | 0.8424 |
+| vgs_p_peak_v | 3.313 | 3.013 | 3.612 | 3.013 | 3.012 | 3.613 | 3.013 | 3.612 |
+| vgd_p_peak_v | 3.462 | 3.148 | 3.779 | 3.221 | 3.193 | 4.132 | 3.149 | 3.778 |
+| vgs_n_peak_v | 3.401 | 3.091 | 3.709 | 3.1 | 3.095 | 3.697 | 3.092 | 3.71 |
+| vgd_n_peak_v | 3.463 | 3.149 | 3.779 | 3.221 | 3.193 | 3.722 | 3.149 | 3.779 |
+| gate_excess_v | 0.1629 | 0.1486 | 0.1795 | 0.2211 | 0.1931 | 0.5319 | 0.1492 | 0.1786 |
+| switching_mhz | 28 | 27 | 27 | 21 | 23 | 33 | 25 | 28 |
+| diode_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| diode_rise_ns | 0 | 0 | 0 | 0.007786 | 0 | 0 | 0 | 0 |
+| rise_charge_nc | 0.02148 | 0.01325 | 0.03352 | 0.0139 | 0.01954 | 0.03598 | 0.0142 | 0.03047 |
+| sw_min_v | -0.208 | -0.2237 | -0.2011 | -0.5673 | -0.241 | -0.2064 | -0.2363 | -0.1823 |
+| loss_inductor_mw | 8.58 | 8.408 | 8.677 | 8.324 | 8.387 | 8.702 | 8.416 | 8.709 |
+| loss_conduction_mw | 13.38 | 13.98 | 14.28 | 17.29 | 13.43 | 12.76 | 13.94 | 14.18 |
+| loss_gate_mw | 4.375 | 2.907 | 5.789 | 2.546 | 3.082 | 6.791 | 2.784 | 6.19 |
+| loss_diode_mw | 0 | 0 | 0 | 0.004703 | 0 | 0 | 0 | 0 |
+| loss_opamp_quiescent_mw | 16.45 | 13.35 | 19.92 | 13.94 | 14.55 | 19.36 | 13.21 | 20.09 |
+| loss_opamp_ripple_mw | 6.718 | 5.736 | 8.045 | 7.068 | 6.656 | 6.372 | 6.053 | 7.467 |
+| loss_bias_mw | 0.2006 | 0.1816 | 0.2196 | 0.1814 | 0.182 | 0.2201 | 0.1816 | 0.2196 |
+| loss_rest_mw | 5.954 | 4.859 | 7.192 | 4.558 | 5.072 | 7.892 | 4.875 | 7.182 |
+| stored_mw | -1.009 | -0.2762 | 0.992 | 0.1742 | 0.1689 | 0.5656 | -0.4873 | -0.186 |
+| loss_total_mw | 54.52 | 49.07 | 64.97 | 54.01 | 51.45 | 62.48 | 48.88 | 63.66 |
+| loss_sum_mw | 54.65 | 49.14 | 65.12 | 54.09 | 51.53 | 62.67 | 48.97 | 63.85 |
+| loss_balance_pct | 0.231 | 0.1501 | 0.2328 | 0.1513 | 0.1634 | 0.2963 | 0.1785 | 0.3029 |
 
 ## Misses
 
@@ -305,27 +303,32 @@ Every figure below is held to its bound at each corner and crossing, and in each
 | envelope | cal_cycles | at most 64 | the specification's calibration time |
 | envelope | gate_excess_v | at most 0.4 | the gate stress row |
 
-- At fast_cold the envelope bench failed (error: the transient stopped at 9.79153E-06 s), so none of its figures count.
 - At fast_hot_low gate_edge_gp_ns of the power_switching bench is 0.5509, which misses the gate edge target, against at most 0.5.
+- At fast_cold gate_excess_v of the envelope bench is 0.5319, which misses the gate stress row, against at most 0.4.
 
 ## Findings
 
-Every figure above meets its bound at every corner and crossing, so the list of misses is empty. The comparator_thresholds, sense_step, loop and noise runs were repeated after the comparator gained its residual hysteresis (hyst_en low), so every table is from the current cells. The loop and noise runs all took the extracted netlists with their fingers merged. Against the unmerged extraction, the merge moved the smallest phase margin at typ from 67.17 to 66.93 deg and the noise at typ from 9.07 to 9.16 nV/rtHz.
+Two figures miss their bounds, both in the switching path that this revision changed. At fast_cold the envelope bench's gate excess is 0.53 V, from the PMOS's gate-to-drain voltage of 4.13 V at a 3.6 V supply, against 0.18 V at the fast corner and 0.15 to 0.22 V at every other crossing. At fast_hot_low the PMOS gate's falling edge in the switching bench takes 0.55 ns, because the handover loop settles with vctl near the starved stage's threshold, where p1 falls slowly. Neither was traced further.
+
+The tables come from three passes. Every block bench, the loop and the noise bench ran with `make crossings BUILD=build/cross JOBS=4` on the working tree that became commit 7059b67. The benches that hold the dead-time buffer (power_loaded, power_switching, deadtime_idle, damper_on and the envelope bench) ran again at commit 3878015, after its stop was armed from enb. With that bench the envelope run at fast_cold stopped with "timestep too small" at 9.79 us, at the stop's release, and the fast_cold column is from a rerun of the same deck with the step control of commit 909c89c, which tightens reltol for the stop. The other seven envelope runs ran through with reltol 1e-3 for the whole run. Both crossings at which the envelope run of f38d582 stopped now run to the end, fast_cold at the sine's trough and fast_wcs inside the search.
+
+The dead times in power_loaded and power_switching are now negative, from -0.07 to -0.72 ns on the rising edge and -0.19 to -0.32 ns on the falling edge. They are taken between the gates' 0.5 V levels, which the two gates now pass together, and they are not a channel overlap: no body diode conducts on either edge, and the shoot-through figure holds the overlap's charge.
+
+The loop and noise runs took the extracted netlists with their fingers merged, and every other block its schematic.
 
 These figures come closest to their bounds and leave little room for mismatch or for the extracted layout:
 
 | Figure | Worst case | Bound |
 |---|---|---|
 | trim_fs_high_mv and trim_high_mv at quiescent bias | 20.08 and 20.40 mV at fast_cold | at least 20 |
-| diode_ns (power_loaded) | 0.479 ns at slow_hot | at most 0.5 |
-| gate_edge_gp_ns (power_loaded) | 0.466 ns at slow_hot | at most 0.5 |
+| gate_edge_gn_ns (power_loaded) | 0.489 ns at slow_hot | at most 0.5 |
 | threshold_low_mv | -46.11 mV at fast_cold, with +58.71 mV on the other side | -75 to -45 (about -60) |
 | ripple_rms_mv | 33.25 mV at fast | at most 35 |
 | phase_margin_deg | 58.77 deg at slow_bcs, switcher disabled and unloaded at vout 2.0 V | at least 50 |
 | read_gain_mv_per_mv | 37.39 at slow_hot, quiescent bias and no PA load | at least 30 |
 
-The trim range is the DAC's full-scale current over the input pair's gm, and ff at -20 C gives the largest gm at quiescent bias. The fast_cold crossing, not the slow corner, therefore sets the DAC's sizing, and about 13% more LSB current would give it the margin that typ has now (22.9 mV). The body-diode time and the PMOS gate edge both grow with the slower drivers of ss at 85 C, which is also where the rising-edge diode time is longest (1.40 ns, outside any target).
+The trim range is the DAC's full-scale current over the input pair's gm, and ff at -20 C gives the largest gm at quiescent bias. The fast_cold crossing, not the slow corner, therefore sets the DAC's sizing, and about 13% more LSB current would give it the margin that typ has now (22.9 mV). The NMOS gate edge grows with the slower drivers of ss at 85 C.
 
 The crossings run opamp_square at vout 1.5 V only, while the no-slewing target is set at vout 0.7 V. The same deck with `.param vout=0.7`, run outside `make crossings` at fast and fast_cold on the schematics, gave 26.7 and 19.5 mV of ripple and a smallest pair share of 39.8 and 41.5%, so the first stage does not slew there either.
 
-Two delay budgets of the plan are not held above. The comparator's delay at 20 mV overdrive is 2.2 to 3.5 ns over the corners and crossings, against 1.5 ns. The dead-time buffer's break edge comes 1.03 to 1.86 ns after its input, within 2 ns, but its make edge, which carries the dead time, comes 1.70 to 3.11 ns after it, the slowest at slow_hot.
+Two delay budgets of the plan are not held above. The comparator's delay at 20 mV overdrive is 2.2 to 3.5 ns over the corners and crossings, against 1.5 ns. The dead-time buffer's break edge now comes 2.06 to 3.66 ns after its input, over its 2 ns, because the NMOS disarm was slowed so that the NMOS lets go when gp arrives, and its make edge 1.86 to 3.24 ns after it.
