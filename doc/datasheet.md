@@ -183,9 +183,9 @@ The drawn op-amp with its replica, and the trim DAC, as the layout script places
 
 ## Gate stress
 
-The dead-time buffer keeps the body diodes of the power stage from conducting, so the power gates see their supply plus the drop of the switch that is on, and no more. The envelope bench reads the four gate voltages of the power devices (gate to source and gate to drain of each) from done to the end of the stop that ends the run, and prints the largest less the corner's supply as gate_excess_v. It must be at most 0.4 V at every corner, and the design target is 0.2 V. In the sign-off run named in the rows above it was @GX_TYP@, @GX_SLOW@ and @GX_FAST@ V at typ, slow and fast, set by the NMOS channel's drop at the inductor's valley current (sw at about -0.2 V while gp sits at vdd). The body diode did not conduct on any edge of the measured period.
+The dead-time buffer keeps the body diodes of the power stage from conducting, so the power gates see their supply plus the drop of the switch that is on, and no more. The envelope bench reads the four gate voltages of the power devices (gate to source and gate to drain of each) from done to the end of the stop that ends the run, and prints the largest less the corner's supply as gate_excess_v. It must be at most 0.4 V at every corner, and the design target is 0.2 V. In the sign-off run named in the rows above it was 0.16, 0.15 and 0.18 V at typ, slow and fast, set by the NMOS channel's drop at the inductor's valley current (sw at about -0.2 V while gp sits at vdd). The body diode did not conduct on any edge of the measured period.
 
-The same bench into 10 ohm and at 2 MHz, which the gate-stress row does not cover, gave @GX_10@ V and @GX_2M@ V at their worst corner. At 10 ohm the falling edges come at up to 215 mA, above the 130 mA to which the NMOS start is timed. Note that at a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, from gate to source while its switch is on and from gate to drain while it is off, above the 3.3 V rating of the hv gate in the kit's *SG13G2 Process Specification* (sections 2.4 and 2.5).
+The same bench into 10 ohm and at 2 MHz, which the gate-stress row does not cover, gave 0.50 V and 0.41 V at their worst corner. At 10 ohm the falling edges come at up to 215 mA, above the 130 mA to which the NMOS start is timed. Note that at a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, from gate to source while its switch is on and from gate to drain while it is off, above the 3.3 V rating of the hv gate in the kit's *SG13G2 Process Specification* (sections 2.4 and 2.5).
 
 ## Running the targets
 

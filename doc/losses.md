@@ -96,7 +96,7 @@ Figures from the envelope bench of commit 7059b67 run with make sim at typ, slow
 
 ## What the changes bought
 
-Against the sign-off run of f38d582, the closed-loop handover removed the body diode from both edges, where a short copy of that bench at typ had put 2.15 mW, but the overlap that replaced it and the earlier NMOS start cost nearly as much in conduction and gate drive. The efficiency on the test envelope went from 68.04, 70.05 and 65.88% to @EFF_TYP@, @EFF_SLOW@ and @EFF_FAST@% at typ, slow and fast, against targets of 71% at typ and 69% at every corner, which are not met. The fast corner lost most, with 0.9 mW more conduction, 0.7 mW more gate drive and 1.1 mW more in the rest than the old copy. The tracking error stayed at @TRK_TYP@, @TRK_SLOW@ and @TRK_FAST@ mV, within the 40 mV target.
+Against the sign-off run of f38d582, the closed-loop handover removed the body diode from both edges, where a short copy of that bench at typ had put 2.15 mW, but the overlap that replaced it and the earlier NMOS start cost nearly as much in conduction and gate drive. The efficiency on the test envelope went from 68.04, 70.05 and 65.88% to 67.83, 70.37 and 64.69% at typ, slow and fast, against targets of 71% at typ and 69% at every corner, which are not met. The fast corner lost most, with 0.9 mW more conduction, 0.7 mW more gate drive and 1.1 mW more in the rest than the old copy. The tracking error stayed at 24.8, 20.9 and 29.7 mV, within the 40 mV target.
 
 The design sweep below found no point of the op-amp's tracking currents, the switch width and the hysteresis band that reaches the targets within 40 mV of tracking error. Its best point with today's tail, a class-AB current of 0.6, was run on transistors at typ and gave 68.86% against 68.28% on the schematics (both before the efficiency figure took out the inductor's energy gain), and was taken back because the quiescent row then no longer catches the planted bias-diode fault (see the design note on that fault). No other point was run on transistors, and no circuit size of the sweep was changed.
 
