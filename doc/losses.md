@@ -75,21 +75,21 @@ The saved device vectors cost no measurable time. The short copy at typ took 420
 
 <!-- losses begin -->
 
-Figures from the envelope bench of commit 7059b67 run with make sim at typ, slow and fast on the 8-core machine, with the crossing runs beside it, written by scripts/losses.tcl from build/runs/envelope_typ/run.log, build/runs/envelope_slow/run.log, build/runs/envelope_fast/run.log.
+Figures from the sign-off run that .ci/run made in a clean clone of commit 9db104d on the 8-core machine, with an empty HOME and nothing else running, written by scripts/losses.tcl from build/signoff/cavity_tracker/spec/envelope/typ/run.log, build/signoff/cavity_tracker/spec/envelope/slow/run.log, build/signoff/cavity_tracker/spec/envelope/fast/run.log.
 
 | Loss (mW) | typ | slow | fast |
 |---|---|---|---|
-| Inductor resistance | 8.58 | 8.41 | 8.70 |
-| Switch conduction | 13.34 | 13.98 | 14.26 |
-| Gate drive | 4.37 | 2.90 | 5.78 |
+| Inductor resistance | 8.58 | 8.41 | 8.68 |
+| Switch conduction | 13.38 | 13.98 | 14.28 |
+| Gate drive | 4.38 | 2.91 | 5.79 |
 | Body diode | 0.00 | 0.00 | 0.00 |
-| Op-amp quiescent | 16.44 | 13.35 | 19.92 |
-| Op-amp ripple current | 6.70 | 5.73 | 7.96 |
+| Op-amp quiescent | 16.45 | 13.35 | 19.92 |
+| Op-amp ripple current | 6.72 | 5.74 | 8.05 |
 | Bias | 0.20 | 0.18 | 0.22 |
-| Rest | 5.95 | 4.83 | 7.18 |
-| Energy gained by the inductor | -0.72 | 0.45 | 1.33 |
-| Sum | 54.86 | 49.82 | 65.35 |
-| Supply less load | 54.74 | 49.75 | 65.20 |
+| Rest | 5.95 | 4.86 | 7.19 |
+| Energy gained by the inductor | -1.01 | -0.28 | 0.99 |
+| Sum | 54.65 | 49.14 | 65.12 |
+| Supply less load | 54.52 | 49.07 | 64.97 |
 | Sum against supply less load (%) | 0.23 | 0.15 | 0.23 |
 
 <!-- losses end -->
