@@ -35,15 +35,15 @@ cout vo 0 5p
 
 .csparam vdd_v={vdd}
 .csparam period_s={period}
-.tran 10p {16*period} 0 20p
+.tran 10p {40*period} 0 20p
 .control
 set num_threads=1
 save v(vsrc) v(vdd) v(in) v(gp) v(gn) v(sw) i(vsup) i(vil)
 run
 
 * energy over the last four cycles
-let t_end = 16*period_s
-let t_start = 12*period_s
+let t_end = 40*period_s
+let t_start = 36*period_s
 let psup = -v(vsrc)*i(vsup)
 let pind = v(sw)*i(vil)
 meas tran e_sup integ psup from=$&t_start to=$&t_end
