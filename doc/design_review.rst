@@ -136,7 +136,7 @@ With every row of the specification met and both sign-off configurations passing
      - The sum of the sign-off's simulation times against the 150-minute budget. Calibration costs about 8 s of simulation per microsecond. One measured envelope period, the sine 0.25 us after done and KLU take an envelope run from about 480 s to about 265 s, about 65 minutes over 18 runs. A separate sleep bench would add about 12 minutes, and a second search at start-up about 54 s in each of 45 whole-circuit runs (40 minutes), so the sum would stay at 170 to 210 minutes.
      - run time over its budget
      - Keep one search, with the trim DAC's reference scaled with gm1 (finding 20), fold the sleep pulse into the envelope run in place of the switching before the sine, and measure one envelope period. Each bench still runs its own simulations, so the model bench keeps its own transistor run.
-     - the sum of the sign-off's simulation times and the CPU time of .ci/run, recorded for each clean-clone run. The clean-clone run of commit 909c89c, which stopped after its first configuration, had used 131.9 minutes in 65 simulations and 135.1 minutes of CPU by then (218 minutes in 56 simulations in the run of 592adb4, before this revision).
+     - the sum of the sign-off's simulation times and the CPU time of .ci/run, recorded for each clean-clone run. The clean-clone run of commit 9db104d, which stopped after its first configuration, used 154.0 minutes in 71 simulations and 157.7 minutes of CPU, with nothing else running (218 minutes in 56 simulations in the run of 592adb4, before this revision).
    * - 20
      - Any corner with an untrimmed offset near 6 mV, a search at tracking bias, then en_sw falling. The DAC current steps three times with the tail (finding 12) but gm1 only about 2.1 times, so one code's weight at the input differs by about 1.4 times between the bias levels, and the code found at tracking bias leaves about 1.7 mV at quiescent bias, over the specification's 1.5 mV.
      - offset over the specification's limit after a bias change

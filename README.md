@@ -45,13 +45,13 @@ The offset rows give the worst sample at each corner. The switching frequency is
 
 The averaged model, fitted from block runs at each corner, gave 67.63, 69.67 and 65.19% on the test envelope at typ, slow and fast in the sign-off run of 592adb4, against 68.04, 70.05 and 65.88% from the transistor run inside the same bench, so it agreed within 0.7 points against the specification's 3. The model row of the table is from that run too, because the model bench of this revision had not finished when this was written. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet. `doc/losses.md` divides the loss at each corner among the inductor, the switches, the gate drive, the op-amp, the bias and the rest, and holds the model's sweep of the op-amp's tracking currents, the switch width and the hysteresis band, which found no point that reaches 71% at typ and 69% at every corner with at most 40 mV of tracking error.
 
-The clean-clone `.ci/run` of commit 909c89c (empty HOME, nothing else running) stopped after the first configuration, on an offset run and the model's fit, which the next commit mended. Up to that point it took 22.9 minutes and 135.1 minutes of CPU (user plus sys), and its 65 simulations took 131.9 minutes, each timed from its deck to the end of its log. The model bench's three transistor envelope runs (about 6 minutes each) and the drawn cells' configuration were not in that sum. One envelope run takes 5.8 to 6.5 minutes with eight running together, against 8 to 13 before this revision.
+The clean-clone `.ci/run` of commit 9db104d (empty HOME, nothing else running) took 26.3 minutes and 157.7 minutes of CPU (user plus sys), and its 71 simulations took 154.0 minutes, each timed from its deck to the end of its log, the faults' runs included. It stopped after the first configuration on the model's agreement, which the next commit mended (see the design note on the model's fit window), so the drawn cells' configuration is not in those sums. The 150-minute budget for the sum is therefore not met yet, and the CPU time is within its 170 minutes. One envelope run takes 5.8 to 6.5 minutes with eight running together, against 8 to 13 before this revision.
 
 The rising edge's handover and the stop are closed by the dead-time buffer, so the power gates see their supply plus the drop of the switch that is on. At a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, above the 3.3 V rating of the hv gate, which signoff does not check. Into 10 ohm and at 2 MHz, outside the gate-stress row, the excess reached 0.50 and 0.41 V (`doc/datasheet.md`, Gate stress).
 
 Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. The halved diode also moves the model, because the op-amp's quiescent current is one of its fitted parameters. At the typical corner it raises the fitted op-amp supply at tracking bias from 4.90 to 8.34 mA, and the model's efficiency falls from 67.63 to 64.00% (`doc/model.md`). `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
 
-`signoff/pending` holds the run-time item until a whole clean-clone run has been timed within its budget.
+`signoff/pending` holds the run-time item with the measured sum, since 154.0 minutes is over the 150-minute budget.
 
 ## Using it
 
