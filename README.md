@@ -19,7 +19,7 @@ The dead-time buffer keeps the body diodes of the power stage out of conduction,
 
 ## Results
 
-The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run that `.ci/run` made in a clean clone of commit 9db104d on the 8-core machine, with an empty HOME and nothing else running (`signoff run signoff/cavity_tracker.toml`, with `signoff/opamp_core.toml` for the drawn cells). Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
+The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run that `.ci/run` made in a clean clone of commit 9db104d on the 8-core machine, with an empty HOME and nothing else running, except the rows of the model, the trim range and the drawn cells' DRC and LVS, which are from the run of commit 592adb4, because the run of 9db104d stopped before the drawn cells' configuration (`signoff run signoff/cavity_tracker.toml`, with `signoff/opamp_core.toml` for the drawn cells). Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The op-amp and trim DAC are drawn and simulated from their extracted layout (cap
 | Input noise at 1 MHz, worse bias level (nV/rtHz, .noise estimate) | at most 25 | 9.8 | 9.2 | 10.5 | extracted op-amp | met |
 | Phase margin, worst of 33 cases (deg) | at least 50 | 66.9 | 67.7 | 66.1 | extracted op-amp | met |
 | Quiescent current (mA) | at most 3 | 2.37 | | | extracted op-amp | met |
-| Switcher share of load power, nominal and worst of 2 mismatch samples (%) | at least 50 | 96.1, 95.6 | 95.1, not yet read | 96.4, not yet read | extracted op-amp | met |
+| Switcher share of load power, nominal and worst of 2 mismatch samples (%) | at least 50 | 96.1, 95.6 | 95.1, 94.8 | 96.4, 96.1 | extracted op-amp | met |
 | Efficiency into 10 ohm (%) | at least 50 | 66.4 | 65.3 | 65.5 | extracted op-amp | stretch, met |
 | Tracking error, 2 MHz envelope (mV) | at most 50 | 24.9 | 21.1 | 30.0 | extracted op-amp | stretch, met |
 | Trim range at the op-amp input, smaller side and bias level (mV) | at least 20 | 23.2 | 21.4 | 25.5 | drawn op-amp and trim DAC alone | met |
