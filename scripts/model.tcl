@@ -144,6 +144,31 @@ proc class_ab_quiescent {iq sink source current} {
     return $quiescent
 }
 
+# Take the body-diode drop from the energy of the edges that conduct
+# Times are in ns per cycle, the energy in pJ per cycle and the current in mA. With neither edge conducting,
+# the drop multiplies a zero time in both of the model's diode terms, so it is returned as zero.
+proc diode_drop {falling rising energy current} {
+    foreach value [list $falling $rising $energy $current] {
+        if {![string is double -strict $value]} {
+            error "diode figure $value is not a number"
+        }
+    }
+    if {$falling < 0 || $rising < 0 || $energy < 0} {
+        error "negative diode time or energy: falling $falling ns, rising $rising ns, $energy pJ"
+    }
+    set conduction [expr {$falling + $rising}]
+    if {$conduction == 0} {
+        if {$energy > 0} {
+            error "diode energy $energy pJ with no conduction time"
+        }
+        return 0.0
+    }
+    if {$current <= 0} {
+        error "diode conduction at an inductor current of $current mA"
+    }
+    return [expr {$energy/($conduction*$current)}]
+}
+
 # Fit every parameter from the block runs
 proc fit {} {
     set vdd [setting SIGNOFF_VDD]
@@ -177,15 +202,8 @@ proc fit {} {
     set sw_b [expr {$loss_b - $cond_b - $diode_pj_b}]
     set e_sw1 [expr {($sw_b - $sw_a)/($il_b - $il_a)*1e-12*1e3}]
     set e_sw0 [expr {$sw_a*1e-12 - $e_sw1*$il_a*1e-3}]
-    # Take the diode drop from its energy, or zero where the dead-time buffer leaves no conduction
-    # With no conduction the drop multiplies a zero time in the model, so its value does not matter.
-    if {$diode_ns_b < 0 || $diode_pj_b < 0} {
-        error "power_high gives a negative diode time or energy"
-    } elseif {$diode_ns_b > 0} {
-        set v_diode [expr {$diode_pj_b/($diode_ns_b*$il_b)}]
-    } else {
-        set v_diode 0.0
-    }
+    # The fit bench's diode time counts both edges, of which the rising edge's share is split off.
+    set v_diode [diode_drop [expr {$diode_ns_b - $diode_rise_b}] $diode_rise_b $diode_pj_b $il_b]
 
     # loop delays, sense path plus buffer and power stage
     set t_on [expr {($sense_rise + 0.5*($rise_a + $rise_b))*1e-9}]

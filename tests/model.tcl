@@ -12,6 +12,13 @@ check model_error_below model_error_pp [model_error 67.5 68.0] 0.5 1e-9
 check model_error_above model_error_pp [model_error 68.0 67.5] 0.5 1e-9
 check_error model_error_garbled "an efficiency that is not a number" {model_error abc 68.0}
 check_error model_error_zero "an efficiency of zero" {model_error 67.5 0}
+check diode_drop_rising v_diode [diode_drop 0 0.5 40 100] 0.8 0.01
+check diode_drop_falling v_diode [diode_drop 0.5 0 40 100] 0.8 0.01
+check diode_drop_both v_diode [diode_drop 0.3 0.7 50 100] 0.5 0.01
+check diode_drop_none v_diode [diode_drop 0 0 0 100] 0 0
+check_error diode_drop_negative "a rising share longer than the whole diode time" {diode_drop -0.2 0.7 50 100}
+check_error diode_drop_no_time "a diode energy with no conduction time" {diode_drop 0 0 40 100}
+check_error diode_drop_garbled "a diode time that is not a number" {diode_drop 0 abc 40 100}
 set deck [set_params ".param rload=20 fenv=1e6 vmean=1.5\nrest" {rload 10 vmean 1.2}]
 check set_params rload [regexp {rload=10 fenv=1e6 vmean=1.2} $deck] 1 0
 check_error set_params_missing "a parameter the deck does not have" {set_params ".param rload=20\n" {vmean 1.2}}
