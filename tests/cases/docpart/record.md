@@ -1,0 +1,8 @@
+# Old record
+
+Old generated text.
+
+## Findings
+
+A finding kept by hand.
+
