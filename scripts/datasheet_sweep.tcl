@@ -6,6 +6,7 @@ set record [file join $root doc sweep_eff.md]
 set datasheet [file join $root doc datasheet.md]
 set begin "<!-- efficiency sweep: filled from the efficiency sweep record -->"
 set end "<!-- end of efficiency sweep -->"
+source [file join $root scripts docpart.tcl]
 
 # Read a whole file
 proc slurp {path} {
@@ -36,17 +37,8 @@ if {[catch {
     }
     set model [section $text "Model, typ corner"]
     set checks [section $text "Transistor checks, typical corner"]
-    set block "$begin\nEfficiency in percent from the averaged model at the typical corner, for a 1 MHz sine envelope of 0.5 V amplitude about the mean in the first column. It comes from `make sweep-eff` on $run, and doc/sweep_eff.md gives the slow and fast corners of the same run.\n\n$model\n\nThree points of the grid were run on transistors at the typical corner, beside the model.\n\n$checks\n$end"
-    set doc [slurp $datasheet]
-    set first [string first $begin $doc]
-    set last [string first $end $doc]
-    if {$first < 0 || $last < $first} {
-        error "the datasheet has no markers for the efficiency sweep"
-    }
-    set doc "[string range $doc 0 [expr {$first - 1}]]$block[string range $doc [expr {$last + [string length $end]}] end]"
-    set handle [open $datasheet w]
-    puts -nonewline $handle $doc
-    close $handle
+    set block "Efficiency in percent from the averaged model at the typical corner, for a 1 MHz sine envelope of 0.5 V amplitude about the mean in the first column. It comes from `make sweep-eff` on $run, and doc/sweep_eff.md gives the slow and fast corners of the same run.\n\n$model\n\nThree points of the grid were run on transistors at the typical corner, beside the model.\n\n$checks"
+    write_between $datasheet $begin $end [split $block \n]
     puts "wrote the efficiency sweep of $run into $datasheet"
 } message]} {
     puts stderr "datasheet_sweep: $message"

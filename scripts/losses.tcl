@@ -7,6 +7,7 @@ set end_marker "<!-- losses end -->"
 set corners {typ slow fast}
 set balance_limit 2.0
 set project_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $project_root scripts docpart.tcl]
 
 # Rows of the table, in order, with the figure behind each
 set rows {
@@ -76,28 +77,8 @@ proc shown {path} {
     return $path
 }
 
-# Write the table between the markers of the document
-proc write_table {doc part} {
-    global begin_marker end_marker
-    if {![file exists $doc]} {
-        error "no document $doc"
-    }
-    set handle [open $doc]
-    set lines [split [read $handle] \n]
-    close $handle
-    set start [lsearch -exact $lines $begin_marker]
-    set stop [lsearch -exact $lines $end_marker]
-    if {$start < 0 || $stop < $start} {
-        error "$doc lacks the lines '$begin_marker' and '$end_marker' in that order"
-    }
-    set lines [concat [lrange $lines 0 $start] $part [lrange $lines $stop end]]
-    set handle [open $doc w]
-    puts -nonewline $handle [join $lines \n]
-    close $handle
-}
-
 proc main {run doc logs} {
-    global corners rows balance_limit
+    global corners rows balance_limit begin_marker end_marker
 
     # Read one log for each corner
     set table [dict create]
@@ -144,7 +125,7 @@ proc main {run doc logs} {
         lappend part "| $label | [join $cells { | }] |"
     }
     lappend part ""
-    write_table $doc $part
+    write_between $doc $begin_marker $end_marker $part
     puts "wrote the loss table of $doc"
 }
 

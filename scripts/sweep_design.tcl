@@ -2,6 +2,7 @@
 # Efficiency design point sweep
 
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] docpart.tcl]
 
 set corners {typ slow fast}
 set levels(tail) {0.8 1.0 1.25}
@@ -288,18 +289,7 @@ proc write_section {path begin end text} {
         set frame "# Losses\n\n<!-- losses begin -->\n<!-- losses end -->\n\n$section_begin\n$section_end\n"
         spit $path $frame
     }
-    set old [slurp $path]
-    set first [string first $begin $old]
-    set last [string first $end $old]
-    if {$first < 0 || $last < 0 || $last < $first} {
-        error "$path has no $begin ... $end section"
-    }
-    if {[string first $begin $old [expr {$first + 1}]] >= 0 || [string first $end $old [expr {$last + 1}]] >= 0} {
-        error "$path has its $begin ... $end markers twice"
-    }
-    set head [string range $old 0 [expr {$first + [string length $begin] - 1}]]
-    set tail [string range $old $last end]
-    spit $path "$head\n$text\n$tail"
+    write_between $path $begin $end [split $text \n]
 }
 
 # Name the tree that the sweep ran on
