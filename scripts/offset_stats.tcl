@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Offset statistics over mismatch samples
 
+source [file join [file dirname [info script]] docpart.tcl]
+
 set offset_figures {offset_mv offset_untrimmed_mv offset_signed_mv offset_untrimmed_signed_mv trim_code}
 
 # Expand a seed list such as "1-30" or "1 4 8"
@@ -80,25 +82,15 @@ proc offset_table {runs corner seeds} {
 
 # Write the record, keeping the findings below it
 proc write_record {output table corner run} {
-    set marker "## Findings"
-    set kept {}
-    if {[file exists $output]} {
-        set handle [open $output]
-        set old [read $handle]
-        close $handle
-        set start [string first $marker $old]
-        if {$start >= 0} {set kept [string trimright [string range $old $start end]]}
-    }
-
     set seeds [dict get $table seed]
     set count [llength $seeds]
-    set handle [open $output w]
-    puts $handle "# Offset over mismatch samples"
-    puts $handle ""
-    puts $handle "This record is generated. The offset bench was run at the $corner corner for $count fixed-seed mismatch samples (seeds [lindex $seeds 0] to [lindex $seeds end]) with `make sim BENCH=offset CORNER=$corner SEED=N`, which `make offset-stats` runs two at a time, and scripts/offset_stats.tcl wrote the tables below from the run logs. The figures come from $run. The untrimmed offset is the op-amp's input offset at code 32 in reset, and the trimmed offset is the same after the search, both at the quiescent bias. A positive value means that inp sits above inn. The findings at the end are not generated, and are kept when the tables are generated again."
-    puts $handle ""
-    puts $handle "| Figure | Mean | Sigma | Smallest | Largest | Worst seed |"
-    puts $handle "|---|---|---|---|---|---|"
+    set lines {}
+    lappend lines "# Offset over mismatch samples"
+    lappend lines ""
+    lappend lines "This record is generated. The offset bench was run at the $corner corner for $count fixed-seed mismatch samples (seeds [lindex $seeds 0] to [lindex $seeds end]) with `make sim BENCH=offset CORNER=$corner SEED=N`, which `make offset-stats` runs two at a time, and scripts/offset_stats.tcl wrote the tables below from the run logs. The figures come from $run. The untrimmed offset is the op-amp's input offset at code 32 in reset, and the trimmed offset is the same after the search, both at the quiescent bias. A positive value means that inp sits above inn. The findings at the end are not generated, and are kept when the tables are generated again."
+    lappend lines ""
+    lappend lines "| Figure | Mean | Sigma | Smallest | Largest | Worst seed |"
+    lappend lines "|---|---|---|---|---|---|"
     foreach {key label} {
         offset_mv "Trimmed offset, magnitude (mV)"
         offset_untrimmed_mv "Untrimmed offset, magnitude (mV)"
@@ -109,23 +101,19 @@ proc write_record {output table corner run} {
         lassign [mean_sigma $values] mean sigma
         set sorted [lsort -real $values]
         set worst [lindex $seeds [largest [lmap value $values {expr {abs($value)}}]]]
-        puts $handle [format "| %s | %.3f | %.3f | %.3f | %.3f | %s |" $label $mean $sigma \
+        lappend lines [format "| %s | %.3f | %.3f | %.3f | %.3f | %s |" $label $mean $sigma \
             [lindex $sorted 0] [lindex $sorted end] $worst]
     }
-    puts $handle ""
-    puts $handle "## Samples"
-    puts $handle ""
-    puts $handle "| Seed | Untrimmed (mV) | Trimmed (mV) | Trim code |"
-    puts $handle "|---|---|---|---|"
+    lappend lines ""
+    lappend lines "## Samples"
+    lappend lines ""
+    lappend lines "| Seed | Untrimmed (mV) | Trimmed (mV) | Trim code |"
+    lappend lines "|---|---|---|---|"
     foreach seed $seeds untrimmed [dict get $table offset_untrimmed_signed_mv] \
         trimmed [dict get $table offset_signed_mv] code [dict get $table trim_code] {
-        puts $handle [format "| %s | %+.3f | %+.3f | %d |" $seed $untrimmed $trimmed [expr {round($code)}]]
+        lappend lines [format "| %s | %+.3f | %+.3f | %d |" $seed $untrimmed $trimmed [expr {round($code)}]]
     }
-    if {$kept ne {}} {
-        puts $handle ""
-        puts $handle $kept
-    }
-    close $handle
+    write_keeping_findings $output "[join $lines \n]\n"
 }
 
 # Run only when called, not when sourced
