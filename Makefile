@@ -32,8 +32,10 @@ netlist: $(NETLISTS)
 $(BUILD)/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(XHOME)/.xschem
 	@rm -rf $(BUILD)/netlist/tmp_$*; mkdir -p $(BUILD)/netlist/tmp_$*
-	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD))/netlist/tmp_$* $< > $@.log 2>&1
+	@echo "netlisting $<"
+	@HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD))/netlist/tmp_$* $< > $@.log 2>&1 \
+	  || { echo "netlist of $* failed, see $@.log"; exit 1; }
 	@grep -q '^\.subckt $* ' $(BUILD)/netlist/tmp_$*/$*.spice || { echo "netlist of $* failed, see $@.log"; exit 1; }
 	@mv $(BUILD)/netlist/tmp_$*/$*.spice $@; rm -rf $(BUILD)/netlist/tmp_$*
 
