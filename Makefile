@@ -81,25 +81,9 @@ crossing.%:
 
 # Envelope bench at typical
 # The cells' source is taken from the sim recipe's own "extracted CELL" lines, so that both always agree.
-# A shell loop reads them, because mawk buffers a pipe and would hold every line to the end of the run.
-TB_TYP_FIGURES := efficiency_pct|tracking_mv|switcher_share_pct|switching_mhz|cal_cycles|trim_code
 tb-typ: all
 	@echo "tb-typ runs the envelope bench at typ for about seven minutes, its log is $(BUILD)/runs/envelope_typ/run.log"
-	@$(MAKE) --no-print-directory sim BENCH=envelope CORNER=typ 2>&1 | { missing=1; extracted=; \
-	  while IFS= read -r line; do \
-	    case "$$line" in \
-	      "extracted "*) extracted="$$extracted $${line#extracted }";; \
-	      "running "*) printf '%s\n' "$$line"; \
-	        for cell in $(DRAWN_CELLS); do \
-	          case " $$extracted " in \
-	            *" $$cell "*) echo "$$cell from its extracted layout, build/merged/$$cell.spice";; \
-	            *) echo "$$cell from its schematic";; \
-	          esac; \
-	        done;; \
-	      *) if printf '%s\n' "$$line" | grep -Eq '^($(TB_TYP_FIGURES)) *='; then printf '%s\n' "$$line"; missing=0; \
-	         elif ! printf '%s\n' "$$line" | grep -Eq '^[a-z_0-9]+ *= *[-+0-9.eE]+'; then printf '%s\n' "$$line"; fi;; \
-	    esac; \
-	  done; exit $$missing; }
+	@tclsh scripts/tb_typ.tcl "$(DRAWN_CELLS)" $(MAKE) --no-print-directory sim BENCH=envelope CORNER=typ
 
 # Envelope bench at one corner with a mismatch sample
 corners: all

@@ -212,6 +212,7 @@ source [file join $root tests losses.tcl]
 source [file join $root tests sweep_design.tcl]
 source [file join $root tests offset_stats.tcl]
 source [file join $root tests docpart.tcl]
+source [file join $root tests tb_typ.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
