@@ -23,7 +23,7 @@ The op-amp's loss is vdd times the currents of its PMOS at vdd (M2, M32, M30, M7
 
 The rest holds the comparator, the sense cell, the trim DAC, the level shifters, the damper, the driver stages ahead of the last ones, the calibration logic on vdig, the 0.1 ohm source resistance and the 50 ohm envelope source with the feedback divider on env. Its supply part is the battery, vdig and envelope power less the power of the currents that the named devices draw from vdd and from the battery. It also holds v(vout) times (ids(M7) - ids(M8) + i(lbuck) - v(vout) / R_L), the power that vout sends into the feedback divider, the output capacitance and the damper.
 
-Most of the body-diode loss is not junction current. With gn at 0 V and sw near -1.5 V the NMOS channel conducts in reverse, and on the short copy at typ below it carried 1.98 mW of the 2.15 mW, its drain junction the other 0.17 mW. The figure holds both, because the dead time sets both.
+The body-diode figure is not junction current alone. With gn at 0 V and sw near -1.5 V the NMOS channel conducts in reverse as well, and the figure holds the channel's power with the junction's, because the dead time sets both.
 
 ## What the balance checks
 
@@ -67,11 +67,9 @@ A missing corner, a log without one of the figures, a figure that is not a numbe
 
 ## Results
 
-The table comes from short copies of the envelope deck, with the bench's circuit, supplies and envelope stopped 1.2 us after the sine starts, and the losses taken over the envelope period from 9.1 to 10.1 us. A full copy of the envelope deck at typ (a run of the working tree of 2026-12-21 on this machine), with the op-amp renamed in the same way and the losses taken over the bench's present window of 9.5 to 11.5 us, printed efficiency_pct = 68.04 and a loss sum of 55.18 mW against 55.04 mW of supply less load (+0.26%), with 16.53 mW of op-amp quiescent loss, 6.42 mW of ripple loss and 11.89 mW of conduction. The envelope bench itself has not been run with the loss figures, and no run was made at slow or fast over the bench's window.
+The table below was written by `scripts/losses.tcl` from the envelope logs at typ, slow and fast of the sign-off run that `.ci/run` made in a clean clone of commit 9db104d on the 8-core machine, with an empty HOME and nothing else running. The losses are taken over the bench's one-period window of 8.75 to 9.75 us.
 
-At typ the op-amp takes 22.9 of the 55.4 mW, the switches 14.1 mW (conduction and diode), the inductor's resistance 8.6 mW and the last driver stages 3.8 mW. The gate drive falls from 5.1 mW at fast to 2.6 mW at slow with the supply.
-
-The saved device vectors cost no measurable time. The short copy at typ took 420.6 s with the device vectors saved and 421.9 s without them, both with 35201 time points, while eight simulations shared the machine.
+The op-amp's quiescent and ripple losses together are the largest share at every corner, ahead of the switch conduction and the inductor's resistance, and the gate drive follows the supply from slow to fast. The body diode conducts on no edge of the window.
 
 <!-- losses begin -->
 
@@ -96,7 +94,7 @@ Figures from the sign-off run that .ci/run made in a clean clone of commit 9db10
 
 ## What the changes bought
 
-Against the sign-off run of f38d582, the closed-loop handover removed the body diode from both edges, where a short copy of that bench at typ had put 2.15 mW, but the overlap that replaced it and the earlier NMOS start cost nearly as much in conduction and gate drive. The efficiency on the test envelope went from 68.04, 70.05 and 65.88% to 67.83, 70.37 and 64.69% at typ, slow and fast, against targets of 71% at typ and 69% at every corner, which are not met. The fast corner lost most, with 0.9 mW more conduction, 0.7 mW more gate drive and 1.1 mW more in the rest than the old copy. The tracking error stayed at 24.8, 20.9 and 29.7 mV, within the 40 mV target.
+Against the sign-off run of f38d582, the closed-loop handover removed the body diode from both edges. The efficiency on the test envelope went from 68.04, 70.05 and 65.88% to 67.83, 70.37 and 64.69% at typ, slow and fast in the sign-off run of 9db104d, against targets of 71% at typ and 69% at every corner, which are not met. The fast corner lost most. The tracking error in the same run was 24.8, 20.9 and 29.7 mV, within the 40 mV target.
 
 The design sweep below found no point of the op-amp's tracking currents, the switch width and the hysteresis band that reaches the targets within 40 mV of tracking error. Its best point with today's tail, a class-AB current of 0.6, was run on transistors at typ and gave 68.86% against 68.28% on the schematics (both before the efficiency figure took out the inductor's energy gain), and was taken back because the quiescent row then no longer catches the planted bias-diode fault (see the design note on that fault). No other point was run on transistors, and no circuit size of the sweep was changed.
 
