@@ -142,3 +142,58 @@ With every row of the specification met and both sign-off configurations passing
      - offset over the specification's limit after a bias change
      - The trim DAC's reference steps with gm1 instead of the tail current, so one code holds within 5% at both bias levels at every corner.
      - not built yet. It is to be covered by the envelope bench's offset at quiescent bias after en_sw falls, at every corner and mismatch sample.
+
+Review of the built handover and stop
+-------------------------------------
+
+The circuit with the closed-loop handover and the stop in the NMOS phase was then read against the plan on its own sign-off run, from a clean clone of commit 4fc1563. The readings covered the waveforms of the 10 ohm and 2 MHz envelope runs, a stop at a low output level, the run time of every simulation and the design notes, and gave findings 21 to 23. A second reading of the revised plan, aimed at failures at the limits, on errors and at changes of mode, gave findings 24 to 28. Every fix below is in the plan, and no requirement was eased. The last column names the run that covers each finding, or the part still to come that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Any corner, en_sw falling with vout below about 1.8 V. The zero-current comparator trips about 5 mV early to cover the 3 ns of the latch and the NMOS driver, a lead that suits the test envelope's stop at 2.0 V, where the inductor current falls at about 2 V/uH. At a lower vout the current falls more slowly, as vout / L, and the NMOS lets go while current still flows, which the body diode then carries. The sign-off's own waveforms show a release at +3.2 mA at slow into 10 ohm (vout 0.75 V, sw at -0.51 V, 0.50 V of gate excess) and at +5 mA at fast with the 2 MHz envelope (vout 1.14 V, sw at -0.41 V, 0.41 V). A stop at vout 0.83 V into 15 ohm at typ reached 0.98 V another way. en_sw fell 0.5 ns into a short PMOS phase, the comparator, biased only from the start of the hold, took the still-high sw for zero current, and the gn-high condition was already met from the NMOS-heavy cycles before (duty about 0.25). The NMOS let go at 52 mA 2 ns after it came on, and the body diode freewheeled for 29.7 ns with sw down to -0.98 V and gp at vdd. The gate-stress row saw none of this, because the test envelope always stops at its 2.0 V peak.
+     - 0.41 to 0.98 V of gate excess and up to 30 ns of body-diode freewheel once a frame, at every stop below the envelope's peak
+     - Every stop keeps the gate row's 0.4 V at any output level from 0.8 to 2.1 V, into 10 to 30 ohm, and from either phase. The comparator decides only after it has settled in the hold with the NMOS on, whatever the phase and duty before the stop.
+     - Still to come. A stop bench at 0.8 to 2.1 V, 10 and 30 ohm, from both phases and with stops that leave vout to the load, run at the corners and the crossings, and gate rows on the 10 ohm and 2 MHz envelope runs. None of these is built yet.
+   * - 22
+     - The clean-clone ``.ci/run`` of commit 4fc1563 on the 8-core machine took 42.6 minutes and 244.6 minutes of CPU, up from 205 minutes, and its 74 simulations added up to 241 minutes. The envelope's 15 runs took 122 minutes, the offset bench's 24 runs 61 minutes (about 1.7 times longer with the 2 ns step limit), the model's three corners 44 minutes with its block runs in series and a power fit 40 periods long, and the loop bench with a fault 14 minutes. Limited to two cores, the same commit passed in 147.8 minutes with 278.3 minutes of CPU, and the planned modes and drawn cells add more.
+     - on a two-core machine CI runs past its 120-minute limit, so nothing lands
+     - The CPU time of ``.ci/run`` is held to 170 minutes on the 8-core machine before any bench or cell is added. The causes that the step limit and the long fit covered up are mended, and benches leave out idle blocks where a figure does not move. Each bench still runs its own simulations, with no cache.
+     - the CPU time of each clean-clone ``.ci/run``, recorded in the README's results with the machine's load and the sum of the sign-off's simulation times. The run recorded there, of commit 9db104d (finding 19), stopped after its first configuration, so it does not yet show the whole sign-off within 170 minutes.
+   * - 23
+     - The model's design sweep found that a class-AB current of 0.6 times today's gains about 1.1 points at every corner, and on transistors at typ it gained 0.58 points with at least 58.7 degrees of phase margin. The point was taken back because the planted halved bias-diode fault then drew 2.65 mA, under the quiescent row's 3 mA, so the row no longer caught it.
+     - the design is held back for the sake of a test
+     - The better class-AB point is kept, subject to finding 28, and the op-amp's fault is planted anew as another slip that a designer could make, caught by a short row and still moving a figure of the model.
+     - Still to come. The class-AB point kept with a new op-amp fault, and the loop bench run on that point at the corners and the crossings. Neither is built yet.
+   * - 24
+     - en falling while tracking at vout 2.2 V into 10 ohm (220 mA). The bias collapses and nothing holds vout, so with the NMOS held the current decays with a time constant of about 76 ns (1 uH over 10 + 1.571 + 1.62 ohm) and never crosses zero. The backstop of about 250 ns then lets the NMOS go with current still flowing, which the body diode takes with gp at vdd, and a lead that follows vout / L shrinks as vout collapses. A block deck of the dead-time buffer, power stage, damper and inductor into 10 ohm, with nothing else on vout (1.57 V and 157 mA at typ), released the NMOS 207 ns after en fell with 11.6 mA still flowing. sw fell to -0.68 V, and the gate excess was 0.68, 0.73 and 0.62 V at typ, slow and fast.
+     - 0.62 to 0.73 V of gate excess at a stop with vout unsupported
+     - The hold lasts until the current has decayed to about 1 mA, the current that the damper takes with sw above -0.4 V (about 0.41 us at the shortest time constant). The stop bench includes stops with vout left to the load alone.
+     - Still to come. The stop bench of finding 21, with its stops that leave vout to the load, run at the corners and the crossings. It is not built yet.
+   * - 25
+     - In the crossing record the envelope runs on nominal devices track with 4.20 mV of input offset at slow_hot (ss, 3.0 V, 85 C, vout 5.72 mV below env), 2.90 mV at fast_hot_low and 2.15 mV at fast_cold, against 0.22, 0.82 and 0.18 mV at typ, slow and fast. Neither a row nor the record's misses holds the figure. opamp_cal's balance point moves as well, to +1.60 to +2.80 mV at slow_hot and -2.78 to -2.98 mV at fast_cold. The trim is not the cause. At slow_hot with the load at 1 Mohm the same deck lands on the same code (29) and tracks with 0.11 mV, and the offset bench there trims to 0.70 mV on nominal devices and to 0.18 and 0.34 mV at mismatch samples 1 and 4. The error comes with the load current that the op-amp carries while the switcher runs, against the op-amp's DC gain at that crossing.
+     - 4.2 mV of offset while tracking into 20 ohm at slow_hot on nominal devices, over the specification's 1.5 mV inside the specified range
+     - The tracking loop's DC error is found and mended in the circuit. The offset while tracking gets a row of its own on the envelope bench's runs, and the crossing record bounds it, the DC error and the offset bench's figures, with every miss listed.
+     - Still to come. An offset_tracking row on the envelope bench, and bounds on it in the crossing record. Neither is built yet.
+   * - 26
+     - The envelope run at fast_cold (ff, 3.6 V, -20 C) stops at its 2.0 V peak into 20 ohm with 0.53 V of gate excess, 4.13 V from the PMOS gate to its drain, against 0.18 V at fast. A stop bench run only at typ, slow and fast would not see it, and the crossings were only required to run to their end.
+     - a measured miss of the gate limit can close without being listed
+     - The stop bench runs at the crossings as well, and the gate rows are held at every crossing, with their misses listed.
+     - The crossing record already holds the envelope bench's gate_excess_v to 0.4 V at every crossing and lists the miss at fast_cold. Still to come, the stop bench of finding 21 run at the corners and the crossings, which is not built yet.
+   * - 27
+     - Slow corner, 20 ohm. en_sw falls at the 2.0 V peak, and the op-amp alone must then carry 100 mA against its limit of 76 to 77 mA at slow. vout sags while env keeps moving and inp - inn reaches about 0.2 V, where a residual of 1.5 mV cannot be read.
+     - the planned offset after en_sw falls cannot be measured in the envelope run
+     - The offset bench, unloaded and with env at DC, holds en_sw high from reset and lowers it before done. The bias changes only between searches, so the search runs at tracking bias and the offset is read after it at quiescent bias, with the switcher never started. The offset row then reads the offset after a bias change, and the envelope bench drops the figure.
+     - Still to come. The offset bench holding en_sw high from reset and lowering it before done. It is not built yet.
+   * - 28
+     - The loop bench's smallest margin is 58.8 degrees at slow_bcs (switcher disabled, no load, vout 2.0 V). At typ the class-AB point of 0.6 took the smallest margin from 66.9 to 58.7 degrees, and the same shift leaves about 50.6 degrees at slow_bcs, while the design sweep's opamp_zout gives 54.8 degrees at slow for the point. A copy of commit 4fc1563 with the bias cell's XM3 at 4.8 um gave 49.6 degrees in the idle unloaded cases at slow_bcs, 58.9 at slow and 59.7 at typ.
+     - 49.6 degrees at slow_bcs, under the specification's 50
+     - The point of 0.6 is kept only with at least 55 degrees in every loop case at every corner and crossing. Otherwise the class-AB current goes to 0.8 times today's (57.9 degrees at slow in the sweep, 0.5 to 0.6 points gained).
+     - Still to come. The class-AB point kept with a new op-amp fault (finding 23), and the loop bench run on that point at the corners and the crossings. Neither is built yet.
