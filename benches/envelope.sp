@@ -34,17 +34,18 @@ rbuck lx vout 1.571
 rload vout 0 {rload}
 
 .include $ROOT/spice/cavity_tracker_core.spice
+.include $ROOT/spice/cavity_tracker_switcher.spice
 .include $ROOT/spice/cavity_tracker.spice
 
 .tran 0.2n 10u 0 10n
 .save v(vdd) v(bat) i(vbat) v(digs) i(vdigs) v(vout) v(env) v(envs) i(venv) i(lbuck) v(sw) v(lx) v(done)
 + v(rst_n) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 + v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.cmp)
-+ @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ids] @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[vds]
-+ @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ijd] @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ijs]
-+ @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ids] @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[vds]
-+ @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ijd] @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ijs]
-+ @n.xdut.xcore.xdeadtime.xmpp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xdeadtime.xmpn3.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[ids] @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[vds]
++ @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[ijd] @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[ijs]
++ @n.xdut.xcore.xswitcher.xpower.xmn.nsg13_hv_nmos[ids] @n.xdut.xcore.xswitcher.xpower.xmn.nsg13_hv_nmos[vds]
++ @n.xdut.xcore.xswitcher.xpower.xmn.nsg13_hv_nmos[ijd] @n.xdut.xcore.xswitcher.xpower.xmn.nsg13_hv_nmos[ijs]
++ @n.xdut.xcore.xswitcher.xdeadtime.xmpp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xswitcher.xdeadtime.xmpn3.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xbias.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm2.nsg13_hv_nmos[ids]
 + @n.xdut.xcore.xbias.xm3.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm4.nsg13_hv_nmos[ids]
 + @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm6.nsg13_hv_nmos[ids]

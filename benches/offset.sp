@@ -23,24 +23,26 @@ renv envs env 50
 
 xdut vdd 0 vdig iref clk rst_n en_sw env vout sw done cavity_tracker
 
-* Inductor to the unloaded output
-lbuck sw lx 1u
-rbuck lx vout 1.571
-
+* Whole circuit less the disabled switcher, with no inductor
+* The output is unloaded, and leaving the switcher out moves the offset by less than 0.2 uV at typ.
 .include $ROOT/spice/cavity_tracker_core.spice
+.include $ROOT/benches/offset_switcher.spice
 .include $ROOT/spice/cavity_tracker.spice
 
-* Tighter step control for the search's slow crossings of the comparator's trip point
-* The 2 ns step limit took fast sample 4 past a stop at 7.42 us that reltol alone did not.
-.option reltol=1e-4
-
-.tran 1n 9u 0 2n
+.tran 1n 9u 0 10n
 .save v(xdut.xcore.inp) v(xdut.xcore.inn) v(done) v(rst_n) v(digs) v(xdut.code0) v(xdut.code1)
 + v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
 
 .control
 set num_threads=1
+
+* Tighten the step control from the search on
+* The comparator's slow crossings of its trip point stopped some samples at reltol 1e-3.
+stop when time > 1.45u
 run
+delete all
+option reltol=1e-4
+resume
 
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/offset.ctl

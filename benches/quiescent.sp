@@ -33,6 +33,7 @@ lbuck sw lx 1u
 rbuck lx vout 1.571
 
 .include $ROOT/spice/cavity_tracker_core.spice
+.include $ROOT/spice/cavity_tracker_switcher.spice
 
 .tran 1n 3u 0 10n
 .save v(bat) i(vbat) v(vout)

@@ -16,9 +16,10 @@ xtrim vdd vss ib_dac code0_h code1_h code2_h code3_h code4_h code5_h
 * Switching path
 xsense vdd vss rep_p rep_n ib_sense vsp vsn sense
 xcomparator vdd vss vsp vsn calb_h ib_cmp cmp comparator
-xdeadtime vdd vss cmp sw_en_h sw gp gn deadtime
-xpower vdd vss gp gn sw power_stage
-xdamper vdd vss sw_en_h sw vout damper
+
+* Dead-time buffer, power stage and damper
+* They form a subcircuit of their own, so that the offset bench can leave them out.
+xswitcher vdd vss cmp sw_en_h sw vout gp gn cavity_tracker_switcher
 
 * Logic to vdd level
 xup0 vdd vdig vss code0 code0_h code0_hb level_up

@@ -122,7 +122,7 @@ let sw_min_v = sw_min
 * It holds the switch node's charge and any overlap with the NMOS. A deck that sets
 * edge_inputs_given defines the PMOS current itself, as the tests do.
 if $?edge_inputs_given = 0
-  let edge_p_ids = @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ids]
+  let edge_p_ids = @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[ids]
 end
 let edge_excess = edge_p_ids - i(lbuck)
 let edge_excess = (edge_excess + abs(edge_excess)) / 2

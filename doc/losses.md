@@ -37,11 +37,11 @@ The figures need these entries in the bench's `.save`, besides the nodes that `e
 
 ```
 .save v(lx)
-+ @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ids] @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[vds]
-+ @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ijd] @n.xdut.xcore.xpower.xmp.nsg13_hv_pmos[ijs]
-+ @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ids] @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[vds]
-+ @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ijd] @n.xdut.xcore.xpower.xmn.nsg13_hv_nmos[ijs]
-+ @n.xdut.xcore.xdeadtime.xmpp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xdeadtime.xmpn3.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[ids] @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[vds]
++ @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[ijd] @n.xdut.xcore.xswitcher.xpower.xmp.nsg13_hv_pmos[ijs]
++ @n.xdut.xcore.xswitcher.xpower.xmn.nsg13_hv_nmos[ids] @n.xdut.xcore.xswitcher.xpower.xmn.nsg13_hv_nmos[vds]
++ @n.xdut.xcore.xswitcher.xpower.xmn.nsg13_hv_nmos[ijd] @n.xdut.xcore.xswitcher.xpower.xmn.nsg13_hv_nmos[ijs]
++ @n.xdut.xcore.xswitcher.xdeadtime.xmpp3.nsg13_hv_pmos[ids] @n.xdut.xcore.xswitcher.xdeadtime.xmpn3.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xbias.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm2.nsg13_hv_nmos[ids]
 + @n.xdut.xcore.xbias.xm3.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm4.nsg13_hv_nmos[ids]
 + @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids] @n.xdut.xcore.xbias.xm6.nsg13_hv_nmos[ids]

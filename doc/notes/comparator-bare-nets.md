@@ -15,4 +15,4 @@ The default test had already failed the 10 ohm envelope run (see the note on the
 
 A rerun of those two and six others with itl4=100 stopped at the same instants, so Newton's iteration limit is not the cause. With reltol=1e-4 all eight ran to the end, with the same offset_mv as the runs that had ended before to four digits (for example 0.4604 for typ sample 7), in 90 s each with eight running together. The offset bench now sets reltol=1e-4 in its own deck, which overrides the sign-off setting for that bench alone. The envelope bench keeps reltol=1e-3, because its runs take eight minutes and none of its 15 runs stopped in the last sign-off run. The wire-load estimates stay, as the nets do carry wiring.
 
-With the dead-time buffer of this revision the offset row lost fast sample 4 at 7.42 us inside the search ("trouble with node vdig") in the clean-clone run of commit 909c89c, with reltol 1e-4. The same deck ran to the end with reltol 5e-5 and, in about the same time, with the step limited to 2 ns, both giving 0.534 mV. The offset bench now limits the step to 2 ns.
+With the dead-time buffer of this revision the offset row lost fast sample 4 at 7.42 us inside the search ("trouble with node vdig") in the clean-clone run of commit 909c89c, with reltol 1e-4. The same deck ran to the end with reltol 5e-5 and, in about the same time, with the step limited to 2 ns, both giving 0.534 mV. The offset bench now limits the step to 2 ns. The limit has since gone, see the note on the offset bench run time.
