@@ -58,6 +58,8 @@ vload load_src 0 1.5
 
 .csparam vsupply = {vdd}
 
+.options klu
+
 .control
 set num_threads=1
 let vouts = vector(3)
