@@ -1,8 +1,11 @@
 envelope tracking bench
 
 .param rload=20 fenv=1e6
+.param sine_stop={8.6u + 1/fenv}
 .csparam load_ohm={rload}
 .csparam vdd_corner={vdd}
+.csparam window_start={sine_stop - 1/fenv}
+.csparam window_stop={sine_stop}
 .model cal_sar_cosim d_cosim simulation="ivlng" delay=0.5n sim_args=["$ROOT/build/cal_sar.vvp"]
 
 * Supplies, 1 us ramp, 0.1 ohm source resistance
@@ -13,17 +16,18 @@ rdig digs vdig 0.1
 iref bat iref 10u
 
 * Clock, reset and enable through 50 ohm with 1 ns edges
-* en_sw falls at the second peak of the 1 MHz envelope, so the run ends with a stop at 2 V.
+* en_sw falls one envelope period after the window starts, at the second peak of the 1 MHz envelope,
+* so that run ends with a stop at 2 V, and the 2 MHz run with one at 1.5 V on a falling slope.
 vclk clks 0 pulse(0 {vdig} 0 1n 1n 124n 250n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 1.5u 0 1.501u {vdig})
 rrst rsts rst_n 50
-ven ens 0 pwl(0 0 1u {vdig} 9.75u {vdig} 9.751u 0)
+ven ens 0 pwl(0 0 1u {vdig} {sine_stop} {vdig} {sine_stop + 1n} 0)
 ren ens en_sw 50
 
-* Envelope, sine from 8.5 us
+* Envelope, sine from 8.35 us, measured over one period from 8.6 us
 * The mean is written as a number, because a .param mean stopped the slow 10 ohm run.
-venv envs 0 sin(1.5 0.5 {fenv} 8.5u)
+venv envs 0 sin(1.5 0.5 {fenv} 8.35u)
 renv envs env 50
 
 xdut vdd 0 vdig iref clk rst_n en_sw env vout sw done cavity_tracker
@@ -37,7 +41,8 @@ rload vout 0 {rload}
 .include $ROOT/spice/cavity_tracker_switcher.spice
 .include $ROOT/spice/cavity_tracker.spice
 
-.tran 0.2n 10u 0 10n
+.options klu
+.tran 0.2n {sine_stop + 0.3u} 0 10n
 .save v(vdd) v(bat) i(vbat) v(digs) i(vdigs) v(vout) v(env) v(envs) i(venv) i(lbuck) v(sw) v(lx) v(done)
 + v(rst_n) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 + v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.cmp)
@@ -61,8 +66,9 @@ set num_threads=1
 
 * Tighten the step control for the stop only
 * The zero-current comparator crosses its trip at 3 mV/ns, and at reltol 1e-3 some corners stopped
-* there with "timestep too small". The 250 ns of the stop cost little at 1e-4.
-stop when time > 9.74u
+* there with "timestep too small". The 300 ns of the stop cost little at 1e-4.
+let fine_from = window_stop - 10n
+stop when time > $&fine_from
 run
 delete all
 option reltol=1e-4

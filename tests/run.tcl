@@ -110,13 +110,13 @@ expect envelope $figures rise_charge_nc 0.06 0.003
 
 puts "envelope figures with the inductor gaining 10 mW over the window"
 lassign [run_case envelope_coil envelope_figures.sp {
-    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 50m 8.75u 50m 9.75u 150m)}
+    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 50m 8.6u 50m 9.6u 150m)}
 }] status figures
 expect envelope_coil $figures efficiency_pct 62.51 0.1
 
 puts "envelope figures with the inductor giving up 10 mW instead"
 lassign [run_case envelope_coil_back envelope_figures.sp {
-    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 150m 8.75u 150m 9.75u 50m)}
+    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 150m 8.6u 150m 9.6u 50m)}
 }] status figures
 expect envelope_coil_back $figures efficiency_pct 56.56 0.1
 
@@ -141,11 +141,34 @@ expect envelope_charge $figures rise_charge_nc 0.12 0.005
 
 puts "envelope figures with the output error and the offset reversed"
 lassign [run_case envelope_reversed envelope_figures.sp {
-    {vdc vdc 0 pwl(0 12m 8.5u 12m 8.501u 0)} {vdc vdc 0 pwl(0 -12m 8.5u -12m 8.501u 0)}
+    {vdc vdc 0 pwl(0 12m 8.35u 12m 8.351u 0)} {vdc vdc 0 pwl(0 -12m 8.35u -12m 8.351u 0)}
     {vinp inp inn 0.8m} {vinp inp inn -0.8m}
 }] status figures
 expect envelope_reversed $figures dc_error_mv -12.0 0.05
 expect envelope_reversed $figures offset_tracking_mv 0.8 0.01
+
+puts "envelope figures with a ripple of the switching period on the output and the input error"
+lassign [run_case envelope_ripple envelope_figures.sp {
+    {vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)} {vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 36n)}
+    {bout vout 0 v=v(vtrack)+v(verr)+v(vdc)} {bout vout 0 v=v(vtrack)+v(verr)+v(vdc)+v(vripple)
+vripple vripple 0 sin(0 20m 27.7777778meg)}
+    {vinp inp inn 0.8m} {vinp inp inn sin(0.8m 10m 27.7777778meg)}
+}] status figures
+expect envelope_ripple $figures dc_error_mv 12.0 0.05
+expect envelope_ripple $figures offset_tracking_mv 0.8 0.01
+
+puts "envelope figures with the switch node still before the sine"
+set result [run_case envelope_still_before envelope_figures.sp {
+    {vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)} {vswa swa 0 pwl(0 0 8.4u 0 8.4005u 3.3 8.412u 3.3 8.4125u 0 8.425u 0 8.4255u 3.3 8.437u 3.3 8.4375u 0)}
+}]
+expect_failure envelope_still_before $result {dc_error_mv offset_tracking_mv efficiency_pct}
+
+puts "envelope figures from a deck that sets no window"
+set result [run_case envelope_no_window envelope_figures.sp {
+    {.csparam window_start=8.6u} {}
+    {.csparam window_stop=9.6u} {}
+}]
+expect_failure envelope_no_window $result {efficiency_pct tracking_mv dc_error_mv}
 
 puts "envelope figures with a longer diode conduction"
 lassign [run_case envelope_diode envelope_figures.sp {
@@ -168,13 +191,13 @@ expect_failure envelope_no_done $result {efficiency_pct tracking_mv switcher_sha
 
 puts "envelope figures with calibration done late"
 set result [run_case envelope_late envelope_figures.sp {
-    {vdone done 0 pwl(0 0 8u 0 8.001u 1.2)} {vdone done 0 pwl(0 0 8.6u 0 8.601u 1.2)}
+    {vdone done 0 pwl(0 0 8u 0 8.001u 1.2)} {vdone done 0 pwl(0 0 8.2u 0 8.201u 1.2)}
 }]
 expect_failure envelope_late $result {efficiency_pct tracking_mv switcher_share_pct cal_cycles}
 
 puts "envelope figures from a run that stopped early"
 set result [run_case envelope_short envelope_figures.sp {
-    {.tran 0.2n 10u 0 1n} {.tran 0.2n 9.9u 0 1n}
+    {.tran 0.2n 9.9u 0 1n} {.tran 0.2n 9.8u 0 1n}
 }]
 expect_failure envelope_short $result {efficiency_pct tracking_mv switcher_share_pct cal_cycles vgs_p_peak_v gate_excess_v switching_mhz}
 

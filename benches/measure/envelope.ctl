@@ -1,9 +1,19 @@
 * envelope figures
 
 .control
+* Take the measurement window that the deck sets
+let win_start = 0
+let win_stop = 0
+let win_start = window_start
+let win_stop = window_stop
+if win_stop < win_start + 1n
+  echo "error: the deck sets no measurement window"
+  quit 1
+end
+
 * Refuse a run that stopped early
 let t_end = time[length(time) - 1]
-if t_end < 9.99u
+if t_end < win_stop + 0.29u
   echo "error: the transient stopped at $&t_end s"
   quit 1
 end
@@ -15,23 +25,31 @@ let t_done = 1
 let t_reset = 1
 meas tran t_done when v(done)=$&vhalf rise=1
 meas tran t_reset when v(rst_n)=$&vhalf rise=1
-if t_done > 8.4u
-  echo "error: calibration not done by 8.4 us"
+if t_done > 8.1u
+  echo "error: calibration not done by 8.1 us"
   quit 1
 end
 let cal_cycles = (t_done - t_reset) / 250n
 
-* Take the output error and the trimmed offset before the sine
+* Take the output error and the trimmed offset before the sine, over whole switching cycles
+* A fixed window catches a part of a ripple cycle, which moved both figures by up to 2 mV with its start.
+let vmid = v(bat)[length(v(bat)) - 1] / 2
+let dc_first = -1
+let dc_last = -1
+meas tran dc_first when v(sw)=$&vmid rise=1 from=8.25u to=8.35u
+meas tran dc_last when v(sw)=$&vmid rise=last from=8.25u to=8.35u
+if dc_last - dc_first < 20n
+  echo "error: no whole switching cycle before the sine"
+  quit 1
+end
 let dc_err = v(vout) - v(env)
 let vin = v(xdut.xcore.inp) - v(xdut.xcore.inn)
-meas tran dc_err_mean avg dc_err from=8.4u to=8.5u
-meas tran vin_mean avg vin from=8.4u to=8.5u
+meas tran dc_err_mean avg dc_err from=$&dc_first to=$&dc_last
+meas tran vin_mean avg vin from=$&dc_first to=$&dc_last
 let dc_error_mv = 1000 * dc_err_mean
 let offset_tracking_mv = 1000 * abs(vin_mean)
 
 * Balance the power over one envelope period, from its first peak to its second
-let win_start = 8.75u
-let win_stop = 9.75u
 let p_load = v(vout) * v(vout) / load_ohm
 let p_supply = -v(bat) * i(vbat) - v(digs) * i(vdigs) - v(envs) * i(venv)
 let p_switch = v(vout) * i(lbuck)
@@ -80,7 +98,6 @@ print efficiency_pct tracking_mv switcher_share_pct cal_cycles trim_code dc_erro
 print vgs_p_peak_v vgd_p_peak_v vgs_n_peak_v vgd_n_peak_v gate_excess_v
 
 * Count rising switch-node edges in the window
-let vmid = v(bat)[length(v(bat)) - 1] / 2
 let high = v(sw) gt vmid
 let window = (time ge win_start) * (time lt win_stop)
 let points = length(high)

@@ -2,6 +2,8 @@ envelope figures on known signals
 
 .csparam load_ohm=20
 .csparam vdd_corner=3.0
+.csparam window_start=8.6u
+.csparam window_stop=9.6u
 
 * Supplies: 0.2 W from the battery, nothing from vdig
 vbat bat 0 3.3
@@ -14,12 +16,12 @@ rdig digs 0 1meg
 vrst rst_n 0 pwl(0 0 1.5u 0 1.501u 1.2)
 vdone done 0 pwl(0 0 8u 0 8.001u 1.2)
 
-* Output 12 mV above the envelope before 8.5 us, then 30 mV of 3 MHz away from it
+* Output 12 mV above the envelope before 8.35 us, then 30 mV of 3 MHz away from it
 venv envs 0 sin(1.5 0.5 1meg)
 renv envs env 50
 venv_out vtrack 0 sin(1.5 0.5 1meg)
-verr verr 0 sin(0 0.03 3meg 8.5u)
-vdc vdc 0 pwl(0 12m 8.5u 12m 8.501u 0)
+verr verr 0 sin(0 0.03 3meg 8.35u)
+vdc vdc 0 pwl(0 12m 8.35u 12m 8.351u 0)
 bout vout 0 v=v(vtrack)+v(verr)+v(vdc)
 rload vout 0 20
 
@@ -61,7 +63,7 @@ vinn inn 0 0.75
 vinp inp inn 0.8m
 .ends
 
-.tran 0.2n 10u 0 1n
+.tran 0.2n 9.9u 0 1n
 
 .control
 run
