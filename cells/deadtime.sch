@@ -303,11 +303,27 @@ C {sg13g2_pr/cap_cmim.sym} 6100 -100 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 6100 -130 0 0 {name=l209 lab=vctl}
 C {lab_pin.sym} 6100 -70 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6100 100 0 0 {name=MPV l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6120 130 0 0 {name=l211 lab=vctl}
+C {lab_pin.sym} 6120 130 0 0 {name=l211 lab=vpre}
 C {lab_pin.sym} 6120 70 0 0 {name=l212 lab=vdd}
 C {lab_pin.sym} 6080 100 0 0 {name=l213 lab=en}
 C {lab_pin.sym} 6120 100 0 0 {name=l214 lab=vdd}
-T {preset early while disabled, the first edges overlap rather than freewheel} 6160.0 145.0 0 0 0.2 0.2 {}
+T {preset feed, on only while disabled} 6160.0 145.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6100 300 0 0 {name=RP w=0.5e-6 l=900e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6100 270 0 0 {name=l413 lab=vpre}
+C {lab_pin.sym} 6100 330 0 0 {name=l414 lab=vrep}
+T {about 460 kohm, 4 to 6.4 uA, rising with vdd and falling with rppd as the settled vctl needs} 6160.0 345.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6100 500 0 0 {name=MNVR l=4.8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6120 470 0 0 {name=l415 lab=vrep}
+C {lab_pin.sym} 6120 530 0 0 {name=l416 lab=vss}
+C {lab_pin.sym} 6080 500 0 0 {name=l417 lab=vrep}
+C {lab_pin.sym} 6120 500 0 0 {name=l418 lab=vss}
+T {MNV replica, a twentieth of a finger in W/L, lands within 6 mV of the settled vctl, because the loop overshoots an error by 0.8 on the next edge and slow freewheels 6 mV below} 6160.0 545.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6100 700 0 0 {name=MNVS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6120 670 0 0 {name=l419 lab=vrep}
+C {lab_pin.sym} 6120 730 0 0 {name=l420 lab=vctl}
+C {lab_pin.sym} 6080 700 0 0 {name=l421 lab=enb}
+C {lab_pin.sym} 6120 700 0 0 {name=l422 lab=vss}
+T {passes the preset while disabled, so the charge of RP drains into the replica at enable and not into vctl} 6160.0 745.0 0 0 0.2 0.2 {}
 T {NMOS gate held high} 6600 -1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -1100 0 0 {name=MPT1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6720 -1070 0 0 {name=l215 lab=gnl}
