@@ -190,10 +190,11 @@ proc fit {} {
     lassign [need [run_deck power_ron benches/model/power_ron.sp {}] {r_p_ohm r_n_ohm} power_ron] r_p r_n
 
     # power stage switching energy at a low and a high inductor current
+    # Each point's ramp brings the inductor current near its final value, about 30 or 127 mA, before the fit window.
     set power_names {loss_pj cond_pj diode_ns diode_rise_ns diode_pj il_ma delay_rise_ns delay_fall_ns}
-    lassign [need [run_deck power_low benches/model/power_fit.sp {voffset 0.25}] $power_names power_low] \
+    lassign [need [run_deck power_low benches/model/power_fit.sp {voffset 0.25 ramp 60.4n}] $power_names power_low] \
         loss_a cond_a diode_ns_a diode_rise_a diode_pj_a il_a rise_a fall_a
-    lassign [need [run_deck power_high benches/model/power_fit.sp {voffset 0.6}] $power_names power_high] \
+    lassign [need [run_deck power_high benches/model/power_fit.sp {voffset 0.6 ramp 134n}] $power_names power_high] \
         loss_b cond_b diode_ns_b diode_rise_b diode_pj_b il_b rise_b fall_b
     if {abs($il_b - $il_a) < 20} {
         error "power runs at $il_a and $il_b mA are too close for a slope"

@@ -1,5 +1,5 @@
 Model fit, dead-time buffer and power stage switching the inductor
-.param period=36n duty=0.45 voffset=0.6
+.param period=36n duty=0.45 voffset=0.6 ramp=134n
 
 * supply with decoupling
 * The 200 pF ideal capacitor stands in for the core's on-chip MIM decoupling.
@@ -26,24 +26,26 @@ xps vdd 0 gp gn sw power_stage
 xdamp vdd 0 en sw vo damper
 
 * inductor into the output stand-in
-* The output steps down 1 V for the first 150 ns to ramp the inductor current up quickly.
+* The output steps down 1 V until the time ramp, which each fit point sets so that the inductor current starts
+* within about 2% of its final value at every corner (60.4 ns for about 30 mA, 134 ns for about 127 mA).
 vil sw lx 0
 l1 lx lr 1u
 rl lr vo 1.571
-vout vo 0 pwl(0 {duty*vdd - voffset - 1} 150n {duty*vdd - voffset - 1} 151n {duty*vdd - voffset})
+vout vo 0 pwl(0 {duty*vdd - voffset - 1} {ramp} {duty*vdd - voffset - 1} {ramp + 1n} {duty*vdd - voffset})
 cout vo 0 5p
 
 .csparam vdd_v={vdd}
 .csparam period_s={period}
-.tran 10p {40*period} 0 20p
+* Keep the period count even. The handover loop settles into a two-edge cycle, and the delays are read on one edge.
+.tran 10p {20*period} 0 20p
 .control
 set num_threads=1
 save v(vsrc) v(vdd) v(in) v(gp) v(gn) v(sw) i(vsup) i(vil)
 run
 
 * energy over the last four cycles
-let t_end = 40*period_s
-let t_start = 36*period_s
+let t_end = 20*period_s
+let t_start = 16*period_s
 let psup = -v(vsrc)*i(vsup)
 let pind = v(sw)*i(vil)
 meas tran e_sup integ psup from=$&t_start to=$&t_end
