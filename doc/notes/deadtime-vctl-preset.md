@@ -31,7 +31,7 @@ Each run lasts 40 periods of 36 ns, at voffset 0.6 V (about 130 mA) and 0.25 V (
 
 With the replica, the lowest sw in the first ten periods is -0.357, -0.338 and -0.320 V at 0.6 V and -0.238, -0.236 and -0.215 V at 0.25 V at typ, slow and fast. In the same periods neither power gate is more than vdd + 0.26 V from sw.
 
-The fit's figures over the last four periods still move at period 40. The inductor current, which the bench's 150 ns step drives to 93.6 mA over periods 3 to 7 at the 0.25 V point at typ against 31.7 mA at period 40, decays with about eight periods. With the replica, every figure over four periods is within 1% of its 40-period value from period 28 or 29 at 0.6 V but only from period 39 at 0.25 V at all three corners, so the deck keeps its 40 periods (see the design note "Model fit read the handover loop before it settled").
+The fit's figures over the last four periods still move at period 40. The inductor current, which the bench's 150 ns step drives to 93.6 mA over periods 3 to 7 at the 0.25 V point at typ against 31.7 mA at period 40, decays with about eight periods. With the replica, every figure over four periods is within 1% of its 40-period value from period 28 or 29 at 0.6 V but only from period 39 at 0.25 V at all three corners, so the deck kept its 40 periods until the step was set per fit point (see the design note "Model fit read the handover loop before it settled").
 
 ## Model fit
 
