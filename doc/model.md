@@ -58,7 +58,7 @@ The ripple at the output is the ripple current through the op-amp's output induc
 | r_fb, r_env | opamp_fit | divider currents at the operating point |
 | i_th_hi, i_th_lo, sense part of t_on and t_off | opamp_fit, tracking bias | the op-amp current at each comparator edge on a slow ramp, then the delay from the crossing of that threshold to the comparator edge on ramps at vout/L and (vdd - vout)/L |
 | r_p, r_n | power_ron | each switch on, 100 mA through it |
-| e_sw0, e_sw1, v_diode, t_diode, t_diode_rise, buffer part of t_on and t_off | power_fit: dead-time buffer, power stage, damper and level shifter switching the inductor at 27.8 MHz, at about 60 and 136 mA | loss per cycle less the conduction while a gate is fully on and less the body-diode energy, as a line in the current. The diode drop is its energy over its time and current, t_diode_rise is the diode's time while the buffer's input is high, and the delays run from the buffer's input to sw at half supply. The supply is 0.1 ohm, as the envelope bench's battery, with 200 pF of ideal decoupling, so the switching energy holds the loss of the pulsed PMOS current in that 0.1 ohm (about 30 pJ at 136 mA). |
+| e_sw0, e_sw1, v_diode, t_diode, t_diode_rise, buffer part of t_on and t_off | power_fit: dead-time buffer, power stage, damper and level shifter switching the inductor at 27.8 MHz, at about 30 and 127 mA | loss per cycle less the conduction while a gate is fully on and less the body-diode energy, as a line in the current. The diode drop is its energy over its time and current, t_diode_rise is the diode's time while the buffer's input is high, and the delays run from the buffer's input to sw at half supply. The supply is 0.1 ohm, as the envelope bench's battery, with 200 pF of ideal decoupling, so the switching energy holds the loss of the pulsed PMOS current in that 0.1 ohm (about 30 pJ at 136 mA). |
 
 The fitted parameters of the three corners, from the fits of `make sweep-eff` in a clean clone of commit 3702d3d:
 
