@@ -82,7 +82,7 @@ crossing.%:
 # Envelope bench at typical
 # The cells' source is taken from the sim recipe's own "extracted CELL" lines, so that both always agree.
 tb-typ: all
-	@echo "tb-typ runs the envelope bench at typ for about seven minutes, its log is $(BUILD)/runs/envelope_typ/run.log"
+	@echo "tb-typ runs the envelope bench at typ for about five minutes, its log is $(BUILD)/runs/envelope_typ/run.log"
 	@tclsh scripts/tb_typ.tcl "$(DRAWN_CELLS)" $(MAKE) --no-print-directory sim BENCH=envelope CORNER=typ
 
 # Envelope bench at one corner with a mismatch sample
