@@ -64,15 +64,47 @@ rload vout 0 {rload}
 .control
 set num_threads=1
 
-* Tighten the step control for the stop only
-* The zero-current comparator crosses its trip at 3 mV/ns, and at reltol 1e-3 some corners stopped
-* there with "timestep too small". The 300 ns of the stop cost little at 1e-4.
-let fine_from = window_stop - 10n
-stop when time > $&fine_from
+* Tighten the step control for the search and the stop
+* The comparator's slow decisions in the search, and the zero-current comparator's crossing at 3 mV/ns
+* in the stop, stopped some runs at reltol 1e-3 with "timestep too small". At 1e-4 the search takes
+* about 25 s longer at typ, and the stop little longer.
+* A resume after a failed run starts it again, and the co-simulated logic then hangs, so each phase
+* checks that the run reached its end first.
+let search_from = 1.45u
+let search_to = 7.95u
+let stop_from = window_stop - 10n
+
+stop when time > $&search_from
 run
+let t_reached = time[length(time) - 1]
+if t_reached < search_from
+  echo "error: the transient stopped at $&t_reached s"
+  quit 1
+end
+delete all
+option reltol=1e-4
+
+stop when time > $&search_to
+resume
+let t_reached = time[length(time) - 1]
+if t_reached < search_to
+  echo "error: the transient stopped at $&t_reached s"
+  quit 1
+end
+delete all
+option reltol=1e-3
+
+stop when time > $&stop_from
+resume
+let t_reached = time[length(time) - 1]
+if t_reached < stop_from
+  echo "error: the transient stopped at $&t_reached s"
+  quit 1
+end
 delete all
 option reltol=1e-4
 resume
+
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/envelope.ctl
 source $ROOT/benches/measure/losses.ctl

@@ -40,6 +40,14 @@ set num_threads=1
 * The comparator's slow crossings of its trip point stopped some samples at reltol 1e-3.
 stop when time > 1.45u
 run
+
+* Refuse to resume a run that stopped early
+* A resume after a failed run starts it again, and the co-simulated logic then hangs.
+let t_reached = time[length(time) - 1]
+if t_reached < 1.45u
+  echo "error: the transient stopped at $&t_reached s"
+  quit 1
+end
 delete all
 option reltol=1e-4
 resume
