@@ -32,7 +32,7 @@ end
 let cal_cycles = (t_done - t_reset) / 250n
 
 * Take the output error and the trimmed offset before the sine, over whole switching cycles
-* A fixed window catches a part of a ripple cycle, which moved both figures by up to 2 mV with its start.
+* A fixed window catches a part of a ripple cycle, which moved both figures by up to 1 mV with its start.
 let vmid = v(bat)[length(v(bat)) - 1] / 2
 let dc_first = -1
 let dc_last = -1
@@ -49,7 +49,7 @@ meas tran vin_mean avg vin from=$&dc_first to=$&dc_last
 let dc_error_mv = 1000 * dc_err_mean
 let offset_tracking_mv = 1000 * abs(vin_mean)
 
-* Balance the power over one envelope period, from its first peak to its second
+* Balance the power over the envelope period that the deck sets
 let p_load = v(vout) * v(vout) / load_ohm
 let p_supply = -v(bat) * i(vbat) - v(digs) * i(vdigs) - v(envs) * i(venv)
 let p_switch = v(vout) * i(lbuck)
