@@ -163,7 +163,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - Every stop keeps the gate row's 0.4 V at any output level from 0.8 to 2.1 V, into 10 to 30 ohm, and from either phase. The comparator decides only after it has settled in the hold with the NMOS on, whatever the phase and duty before the stop.
      - Still to come. A stop bench at 0.8 to 2.1 V, 10 and 30 ohm, from both phases and with stops that leave vout to the load, run at the corners and the crossings, and gate rows on the 10 ohm and 2 MHz envelope runs. None of these is built yet.
    * - 22
-     - The clean-clone ``.ci/run`` of commit 4fc1563 on the 8-core machine took 42.6 minutes and 244.6 minutes of CPU, up from 205 minutes, and its 74 simulations added up to 241 minutes. The envelope's 15 runs took 122 minutes, the offset bench's 24 runs 61 minutes (about 1.7 times longer with the 2 ns step limit), the model's three corners 44 minutes with its block runs in series and a power fit 40 periods long, and the loop bench with a fault 14 minutes. Limited to two cores, the same commit passed in 147.8 minutes with 278.3 minutes of CPU, and the planned modes and drawn cells add more.
+     - The clean-clone ``.ci/run`` of commit 4fc1563 on the 8-core machine took 42.6 minutes and 244.6 minutes of CPU, up from 205 minutes, and its 74 simulations added up to 241 minutes. The envelope's 15 runs took 122 minutes, the offset bench's 24 runs 61 minutes (put down to a 2 ns step limit, which in fact loosened the step from the 1 ns print step), the model's three corners 44 minutes with its block runs in series and a power fit 40 periods long, and the loop bench with a fault 14 minutes. Limited to two cores, the same commit passed in 147.8 minutes with 278.3 minutes of CPU, and the planned modes and drawn cells add more.
      - on a two-core machine CI runs past its 120-minute limit, so nothing lands
      - The CPU time of ``.ci/run`` is held to 170 minutes on the 8-core machine before any bench or cell is added. The causes that the step limit and the long fit covered up are mended, and benches leave out idle blocks where a figure does not move. Each bench still runs its own simulations, with no cache.
      - the CPU time of each clean-clone ``.ci/run``, recorded in the README's results with the machine's load and the sum of the sign-off's simulation times. The run recorded there, of commit 9db104d (finding 19), stopped after its first configuration, so it does not yet show the whole sign-off within 170 minutes.

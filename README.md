@@ -4,7 +4,7 @@ cavity-tracker is a hybrid envelope-tracking supply modulator for the cellular p
 
 A two-stage Miller op-amp with a class-AB output sets the output voltage and supplies the fast current. A 1/100 replica of its output stage senses that current, and a hysteretic comparator, a dead-time buffer and a PMOS/NMOS power stage turn it into a switched current through an external 1 uH inductor, with no clock. The switching path carries most of the load power, so the op-amp only handles the ripple. The op-amp has two bias levels: a quiescent bias while the switcher is disabled, and a tracking bias with three times the tail, class-AB and trim DAC currents while it runs, which halves the op-amp's output impedance and so the ripple. At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC, with the op-amp's inputs shorted and the switcher off, at the bias that tracking will use. While the switcher is disabled a damper of about 450 ohm joins sw to vout, so the idle inductor cannot ring with the switch node.
 
-The dead-time buffer keeps the body diodes of the power stage out of conduction, so no power gate sees more than its supply by a few tenths of a volt. On a rising edge the PMOS turn-on runs through a current-starved stage whose control voltage a sampling loop trims edge by edge, from whether the NMOS gate had left before the PMOS gate arrived, and it settles with a few tens of picoseconds of overlap. On a falling edge the NMOS starts from the first stage of the PMOS driver. When the switcher stops, the PMOS turns off and the NMOS is held on until a comparator on sw sees the inductor current reach zero, with a timer of about 250 ns as backstop.
+The dead-time buffer keeps the body diodes of the power stage out of conduction, so no power gate sees more than its supply by a few tenths of a volt. On a rising edge the PMOS turn-on runs through a current-starved stage whose control voltage a sampling loop trims edge by edge, from whether the NMOS gate had left before the PMOS gate arrived, and it settles with a few tens of picoseconds of overlap. While the switcher is disabled, a replica of that stage presets the control voltage near where the loop settles, so the loop starts settled on the first edge. On a falling edge the NMOS starts from the first stage of the PMOS driver. When the switcher stops, the PMOS turns off and the NMOS is held on until a comparator on sw sees the inductor current reach zero, with a timer of about 250 ns as backstop.
 
 ```
             env ──► feedback ──► opamp (2-stage Miller, class AB) ─────────────┬──► vout ── 5 pF MIM, PA (R_L)
@@ -65,7 +65,7 @@ Each target below was run once, in the order of the table, in a clean clone of c
 | `make opamp-pex` | checks the drawn cells against their schematics and extracts them, capacitance only, with the fingers merged for every bench | "wrote build/extracted/opamp.spice", the same for trim_dac, and one line for each merged netlist, in 9 s |
 | `make tb-typ` | the envelope bench at the typical corner, with the op-amp and trim DAC extracted | efficiency_pct = 68.04, tracking_mv = 25.09, switcher_share_pct = 96.30, cal_cycles = 26.0, trim_code = 31, switching_mhz = 28.5, in 495 s |
 | `make corners CORNER=slow` | the envelope bench at one corner with a mismatch sample (SEED=1 by default) | every figure of the bench, among them efficiency_pct = 69.88, tracking_mv = 21.00, cal_cycles = 26.0 and trim_code = 26, in 483 s |
-| `make cal CORNER=typ` | the calibration logic's Icarus bench, then the offset bench with the whole circuit | cases = 301, failures = 0, unknown_outputs = 0, then offset_mv = 0.47, offset_untrimmed_mv = 0.96 and trim_code = 30, in 72 s |
+| `make cal CORNER=typ` | the calibration logic's Icarus bench, then the offset bench with the whole circuit less the switcher, which stays disabled through the search | cases = 301, failures = 0, unknown_outputs = 0, then offset_mv = 0.47, offset_untrimmed_mv = 0.96 and trim_code = 30, in 72 s |
 | `make model CORNER=typ` | fits the averaged model from block runs at one corner, writes `build/model/CORNER/model.spice` and `params.csv`, and runs it once on the test envelope | one line for each of the 25 parameters, then efficiency_model_pct = 67.634, tracking_model_mv = 24.85, switching_model_mhz = 31.14, in 64 s |
 | `make sweep-eff` | fits the model at typ, slow and fast, runs it over 10 to 30 ohm and means of 1.2 to 1.7 V, and runs three points on transistors at typ | one line for each of the 90 model points and the three checks, then "wrote doc/sweep_eff.md and build/sweep/sweep_eff.csv, 0 failures", in 498 s |
 | `make test` | the project's own tests, then `signoff run` on each configuration in `signoff/` | what `.ci/run` prints, see Results |
@@ -114,7 +114,7 @@ While rst_n is low the logic holds the trim at code 32 with the switcher off. It
 | Folder | Contents |
 |---|---|
 | `cells/` | the analog leaf cells as xschem schematics |
-| `spice/` | the hand-written top level, `cavity_tracker_core` and `cavity_tracker` |
+| `spice/` | the hand-written top level, `cavity_tracker_core` with its `cavity_tracker_switcher` (dead-time buffer, power stage and damper), and `cavity_tracker` |
 | `rtl/` | the calibration logic `cal_sar` |
 | `model/` | the averaged Verilog-A model of the whole modulator |
 | `benches/` | the row benches, `blocks/` the block benches, `measure/` the figure scripts they share, `logic/` the logic bench, `model/` the block runs of the model's fit and the model's own envelope deck, `corners/` the corners and crossings of `make sim` |

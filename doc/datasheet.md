@@ -196,7 +196,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and 
 | `make tb-typ` | runs the envelope bench at the typical corner and prints efficiency and tracking error, and writes the waveform of vout and env into `BUILD/runs/envelope_typ/` |
 | `make corners CORNER=slow SEED=1` | runs the envelope bench at one corner with one mismatch sample |
 | `make opamp-layout`, then `make opamp-pex` | draws the op-amp and trim DAC, checks them against their schematics and extracts them for the row benches |
-| `make cal CORNER=typ` | runs the calibration logic's Icarus bench, then the offset bench with the whole circuit |
+| `make cal CORNER=typ` | runs the calibration logic's Icarus bench, then the offset bench with the whole circuit less the switcher, which stays disabled through the search |
 | `make model`, then `make sweep-eff` | fits the averaged model from block runs, then sweeps the load and the output mean, and writes `doc/sweep_eff.md` and `BUILD/sweep/sweep_eff.csv` |
 | `make plots` | runs the output impedance bench at both bias levels, installs matplotlib in `BUILD/venv` and writes the plots into `doc/plots/` |
 | `make datasheet RUN="NAME"` | writes the specification rows of the last sign-off run into this datasheet, under the run name that you give, and the typical corner of `doc/sweep_eff.md` into its efficiency section |
