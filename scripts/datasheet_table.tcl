@@ -67,8 +67,9 @@ proc strip_comment {line} {
     return $line
 }
 
-# Read the corners and [[spec]] rows of one configuration
-proc read_config {path} {
+# Read the corners and [[spec]] rows of one configuration and the files it includes
+# An included path is relative to the project's root, as signoff reads it.
+proc config_entries {path} {
     if {![file exists $path]} {
         error "no configuration $path"
     }
@@ -108,11 +109,21 @@ proc read_config {path} {
         }
         if {$table ne {}} {
             dict set entry $key [toml_value $text]
+        } elseif {$key eq "include"} {
+            set included [config_entries [toml_value $text]]
+            dict lappend config corners {*}[dict get $included corners]
+            dict lappend config specs {*}[dict get $included specs]
         }
     }
     if {$pending ne {}} {
         error "$path: unclosed array at the end"
     }
+    return $config
+}
+
+# Read and check one configuration
+proc read_config {path} {
+    set config [config_entries $path]
     if {[dict get $config specs] eq {}} {
         error "$path holds no \[\[spec\]\] rows"
     }
@@ -293,7 +304,7 @@ set doc [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/datasheet.md"}]
 set pairs [lrange $argv 2 end]
 if {$pairs eq {}} {
     set pairs {
-        signoff/cavity_tracker.limits.toml build/signoff/cavity_tracker/spec/values.csv
+        signoff/cavity_tracker.toml build/signoff/cavity_tracker/spec/values.csv
         signoff/opamp_core.toml build/signoff/opamp_core/spec/values.csv
     }
 }

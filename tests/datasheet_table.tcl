@@ -152,6 +152,22 @@ foreach {name line} $variants {
     datasheet_expect_failure $name [file join $work $name] [list [file join $cases limits.toml] $path]
 }
 
+puts "datasheet table: a configuration that includes the limits and adds a row"
+set here [pwd]
+cd $root
+lassign [datasheet_run [file join $work project] "test run of a project configuration" \
+    [list [file join $cases project.toml] [file join $cases project_values.csv]]] status text output
+datasheet_check "project exit status" $status 0
+set cells [datasheet_cells $text]
+datasheet_expect $cells "Efficiency typ" "at least 55" 60 +5 $transistors
+datasheet_expect $cells "Gate typ" "at most 0.4" 0.15 +0.25 $transistors
+datasheet_expect $cells "Gate slow" "at most 0.4" 0.45 -0.05 $transistors
+
+puts "datasheet table: an included file that is not there must fail"
+datasheet_expect_failure "absent include" [file join $work absent_include] \
+    [list [file join $cases project_absent.toml] [file join $cases project_values.csv]] "*absent.toml*"
+cd $here
+
 puts "datasheet table: a document without markers must fail"
 set folder [file join $work no_markers]
 file delete -force $folder
