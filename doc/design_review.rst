@@ -166,7 +166,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - The clean-clone ``.ci/run`` of commit 4fc1563 on the 8-core machine took 42.6 minutes and 244.6 minutes of CPU, up from 205 minutes, and its 74 simulations added up to 241 minutes. The envelope's 15 runs took 122 minutes, the offset bench's 24 runs 61 minutes (put down to a 2 ns step limit, which in fact loosened the step from the 1 ns print step), the model's three corners 44 minutes with its block runs in series and a power fit 40 periods long, and the loop bench with a fault 14 minutes. Limited to two cores, the same commit passed in 147.8 minutes with 278.3 minutes of CPU, and the planned modes and drawn cells add more.
      - on a two-core machine CI runs past its 120-minute limit, so nothing lands
      - The CPU time of ``.ci/run`` is held to 170 minutes on the 8-core machine before any bench or cell is added. The causes that the step limit and the long fit covered up are mended, and benches leave out idle blocks where a figure does not move. Each bench still runs its own simulations, with no cache.
-     - the CPU time of each clean-clone ``.ci/run``, recorded in the README's results with the machine's load and the sum of the sign-off's simulation times. The run recorded there, of commit 9db104d (finding 19), stopped after its first configuration, so it does not yet show the whole sign-off within 170 minutes.
+     - the CPU time of each clean-clone ``.ci/run``, recorded in the README's results with the machine's load and the sum of the sign-off's simulation times. The run of commit 6f3d1ba took 105.7 minutes of CPU and 101.2 minutes of simulation in 74 runs, with both configurations at SIGNOFF PASS.
    * - 23
      - The model's design sweep found that a class-AB current of 0.6 times today's gains about 1.1 points at every corner, and on transistors at typ it gained 0.58 points with at least 58.7 degrees of phase margin. The point was taken back because the planted halved bias-diode fault then drew 2.65 mA, under the quiescent row's 3 mA, so the row no longer caught it.
      - the design is held back for the sake of a test

@@ -19,45 +19,45 @@ The dead-time buffer keeps the body diodes of the power stage out of conduction,
 
 ## Results
 
-The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run that `.ci/run` made in a clean clone of commit 9db104d on the 8-core machine, with an empty HOME and nothing else running, except the rows of the model, the trim range and the drawn cells' DRC and LVS, which are from the run of commit 592adb4, because the run of 9db104d stopped before the drawn cells' configuration (`signoff run signoff/cavity_tracker.toml`, with `signoff/opamp_core.toml` for the drawn cells). Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
+The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run that `.ci/run` made in a clean clone of commit 6f3d1ba on the 8-core machine, with an empty HOME and nothing else running (`signoff run signoff/cavity_tracker.toml`, then `signoff/opamp_core.toml` for the drawn cells). Both configurations ended SIGNOFF PASS. The commits after it change documents, and the datasheet's table generator, which now reads the project's own rows too, with its tests (the project's tests then gave 434 passed, 0 failed). Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Efficiency, 1 MHz envelope into 20 ohm (%) | at least 55 | 67.8 | 70.4 | 64.7 | extracted op-amp | met |
-| RMS tracking error (mV) | at most 50 | 24.8 | 20.9 | 29.7 | extracted op-amp | met |
+| Efficiency, 1 MHz envelope into 20 ohm (%) | at least 55 | 67.9 | 70.4 | 64.7 | extracted op-amp | met |
+| RMS tracking error (mV) | at most 50 | 24.5 | 20.8 | 29.7 | extracted op-amp | met |
 | Offset after calibration, worst of 8 mismatch samples (mV) | at most 1.5 | 0.95 | 0.82 | 0.65 | extracted op-amp | met |
 | Offset before trim, worst of 8 mismatch samples (mV) | printed | 5.78 | 5.41 | 6.50 | extracted op-amp | printed |
 | Calibration time (4 MHz cycles) | at most 64 | 26 | 26 | 26 | extracted op-amp | met |
 | Input noise at 1 MHz, worse bias level (nV/rtHz, .noise estimate) | at most 25 | 9.8 | 9.2 | 10.5 | extracted op-amp | met |
 | Phase margin, worst of 33 cases (deg) | at least 50 | 66.9 | 67.7 | 66.1 | extracted op-amp | met |
-| Quiescent current (mA) | at most 3 | 2.37 | | | extracted op-amp | met |
-| Switcher share of load power, nominal and worst of 2 mismatch samples (%) | at least 50 | 96.1, 95.6 | 95.1, 94.8 | 96.4, 96.1 | extracted op-amp | met |
-| Efficiency into 10 ohm (%) | at least 50 | 66.4 | 65.3 | 65.5 | extracted op-amp | stretch, met |
-| Tracking error, 2 MHz envelope (mV) | at most 50 | 24.9 | 21.1 | 30.0 | extracted op-amp | stretch, met |
-| Trim range at the op-amp input, smaller side and bias level (mV) | at least 20 | 23.2 | 21.4 | 25.5 | drawn op-amp and trim DAC alone | met |
+| Quiescent current (mA) | at most 3 | 2.38 | | | extracted op-amp | met |
+| Switcher share of load power, nominal and worst of 2 mismatch samples (%) | at least 50 | 96.2, 95.5 | 95.3, 94.8 | 96.3, 96.0 | extracted op-amp | met |
+| Efficiency into 10 ohm (%) | at least 50 | 66.3 | 65.7 | 65.4 | extracted op-amp | stretch, met |
+| Tracking error, 2 MHz envelope (mV) | at most 50 | 24.9 | 21.2 | 30.3 | extracted op-amp | stretch, met |
+| Trim range at the op-amp input, smaller side and bias level (mV) | at least 20 | 23.1 | 21.4 | 25.5 | drawn op-amp and trim DAC alone | met |
 | Calibration logic bench cases, failures, unknown outputs | 200, 0, 0 | 301, 0, 0 | | | Icarus | met |
 | Logic routing violations, slack slow and fast (ns) | 0, 0, 0 | 0, 0.853, 0.065 | | | OpenROAD | met |
 | Op-amp and trim DAC DRC errors, LVS | 0, match | 0, match | | | Magic, netgen, KLayout | met |
-| Averaged model against transistors, efficiency (points) | at most 3 | 0.40 | 0.38 | 0.69 | model fitted from block runs, transistors with the op-amp extracted | met |
+| Averaged model against transistors, efficiency (points) | at most 3 | 0.20 | 0.06 | 0.29 | model fitted from block runs, transistors with the op-amp extracted | met |
 | Largest power-gate voltage less the corner's vdd, done to the end of the stop (V) | at most 0.4 (the project's own) | 0.16 | 0.15 | 0.18 | extracted op-amp | met |
 
-The offset rows give the worst sample at each corner. The switching frequency is 27 to 28 MHz in the 20 ohm runs, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. The body diode conducts on no edge of the measured period, the PMOS draws 0.013 to 0.034 nC beyond the inductor current on each rising edge, and the largest power-gate voltage from done to the end of the stop is 0.16, 0.15 and 0.18 V above the supply at typ, slow and fast (the gate-stress row below). The tracking error is at most 30.0 mV at any corner, against a design target of 40 mV. Efficiency and tracking are measured over one period of the envelope, with the inductor's energy gain over the period taken out of the supply power, which moves them by 0.06 points and 0.09 mV against two periods at typ (see the design note on the window).
+The offset rows give the worst sample at each corner. The switching frequency is 26 to 27 MHz in the 20 ohm runs, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. The body diode conducts on no edge of the measured period in the 20 ohm runs, the mismatch samples included, and the PMOS draws 0.013 to 0.034 nC beyond the inductor current on each rising edge. The tracking error is at most 30.3 mV at any corner, against a design target of 40 mV. Efficiency and tracking are measured over one period of the envelope, with the inductor's energy gain over the period taken out of the supply power (see the design note on the window). Before the sine the output error and the op-amp's input offset are averaged over whole switching cycles. In the nominal 20 ohm runs they read -1.09, -1.69 and +0.02 mV of output error and 0.47, 0.64 and 0.02 mV of input offset at typ, slow and fast.
 
-The averaged model, fitted from block runs at each corner, gave 67.63, 69.67 and 65.19% on the test envelope at typ, slow and fast in the sign-off run of 592adb4, against 68.04, 70.05 and 65.88% from the transistor run inside the same bench, so it agreed within 0.7 points against the specification's 3. The model row of the table is from that run too, because the model bench of this revision had not finished when this was written. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet. `doc/losses.md` divides the loss at each corner among the inductor, the switches, the gate drive, the op-amp, the bias and the rest, and holds the model's sweep of the op-amp's tracking currents, the switch width and the hysteresis band, which found no point that reaches 71% at typ and 69% at every corner with at most 40 mV of tracking error.
+The averaged model, fitted from block runs at each corner, gave 67.69, 70.47 and 64.37% on the test envelope at typ, slow and fast, against 67.89, 70.41 and 64.66% from the transistor run inside the same bench, so it agreed within 0.3 points against the specification's 3. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet. `doc/losses.md` divides the loss at each corner among the inductor, the switches, the gate drive, the op-amp, the bias and the rest, and holds the model's sweep of the op-amp's tracking currents, the switch width and the hysteresis band, which found no point that reaches 71% at typ and 69% at every corner with at most 40 mV of tracking error.
 
-The clean-clone `.ci/run` of commit 9db104d (empty HOME, nothing else running) took 26.3 minutes and 157.7 minutes of CPU (user plus sys), and its 71 simulations took 154.0 minutes, each timed from its deck to the end of its log, the faults' runs included. It stopped after the first configuration on the model's agreement, which the next commit mended (see the design note on the model's fit window), so the drawn cells' configuration is not in those sums. The 150-minute budget for the sum is therefore not met yet, and the CPU time is within its 170 minutes. One envelope run takes 5.8 to 6.5 minutes with eight running together, against 8 to 13 before this revision.
+The same `.ci/run` took 19.9 minutes and 105.7 minutes of CPU (user 6288 s plus sys 55 s, from `/usr/bin/time -v`), within the 170 minutes that the plan allows on this machine so that a two-core machine finishes inside CI's 120-minute limit. signoff ran up to eight simulations at a time on the 8 cores, and the one-minute load average, sampled every 20 s, was 5.4 on average and 8.2 at most. Its 74 simulations took 101.2 minutes, each timed from its deck to the last write of its log, the faults' runs included: 15 envelope runs 59.6 minutes, 24 offset runs 15.0, the model's three corners 18.4, the loop bench and the divider fault 6.2, and the rest 2.0. The run of 4fc1563 had taken 244.6 minutes of CPU and 241 minutes of simulation. The design note on the sign-off run time lists what changed.
 
-The rising edge's handover and the stop are closed by the dead-time buffer, so the power gates see their supply plus the drop of the switch that is on. At a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, above the 3.3 V rating of the hv gate, which signoff does not check. Into 10 ohm and at 2 MHz, outside the gate-stress row, the excess reached 0.50 and 0.41 V (`doc/datasheet.md`, Gate stress).
+The rising edge's handover and the stop are closed by the dead-time buffer, so the power gates see their supply plus the drop of the switch that is on. At a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, above the 3.3 V rating of the hv gate, which signoff does not check. Into 10 ohm and at 2 MHz, outside the gate-stress row, the excess reached 0.50 V (slow) and 0.40 V (fast) (`doc/datasheet.md`, Gate stress).
 
 Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. The halved diode also moves the model, because the op-amp's quiescent current is one of its fitted parameters. At the typical corner it raises the fitted op-amp supply at tracking bias from 4.90 to 8.34 mA, and the model's efficiency falls from 67.63 to 64.00% (`doc/model.md`). `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
 
-`signoff/pending` holds the run-time item with the measured sum, since 154.0 minutes is over the 150-minute budget.
+`signoff/pending` is empty: every row is met and every part of the specification is built.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, OpenVAF, Magic, netgen and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`. `make plots` also needs Python 3 with its venv module and access to PyPI, because it installs matplotlib into the build folder. `doc/datasheet.md` is the user guide of the IP, with the specification's rows at every corner, the efficiency sweep and the plots.
 
-Each target below was run once, in the order of the table, in a clean clone of commit 3702d3d with an empty HOME on the 8-core machine. Since then `make opamp-pex` prints a line for each merged netlist that says how many devices took their schematic names, and `make tb-typ` says first that it runs for about seven minutes and where its log is, and which netlists the op-amp and trim DAC come from. Neither was run again in a clean clone. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
+Each target below was run once, in the order of the table, in a clean clone of commit 3702d3d with an empty HOME on the 8-core machine. Since then `make opamp-pex` prints a line for each merged netlist that says how many devices took their schematic names, and `make tb-typ` says first that it runs for about five minutes and where its log is, and which netlists the op-amp and trim DAC come from. Neither was run again in a clean clone. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
 
 | Target | What it does | What it printed |
 |---|---|---|
@@ -84,7 +84,7 @@ Other targets:
 | `tclsh scripts/losses.tcl "NAME" doc/losses.md LOG...` | writes the loss table of `doc/losses.md` from the envelope logs of typ, slow and fast |
 | `make logic-bench` | the calibration logic's self-checking Icarus bench |
 | `make flow` | the calibration logic through the kit's OpenROAD flow, with its slack at the slow and fast corners |
-| `make datasheet RUN="NAME"` | writes the specification rows of the last sign-off run and the efficiency sweep's record into `doc/datasheet.md` |
+| `make datasheet RUN="NAME"` | writes the rows of the last sign-off run, the specification's and the project's own, and the efficiency sweep's record into `doc/datasheet.md` |
 
 The row benches of `benches/` (envelope, offset, loop, noise, quiescent) and the model's fit take the extracted op-amp and trim DAC once `make opamp-pex` has run, and the block benches take the schematics. Note that targets which run at the same time in one clone must not rebuild the logic together, so run `make` first.
 

@@ -67,28 +67,28 @@ A missing corner, a log without one of the figures, a figure that is not a numbe
 
 ## Results
 
-The table below was written by `scripts/losses.tcl` from the envelope logs at typ, slow and fast of the sign-off run that `.ci/run` made in a clean clone of commit 9db104d on the 8-core machine, with an empty HOME and nothing else running. The losses are taken over the bench's one-period window of 8.75 to 9.75 us.
+The table below was written by `scripts/losses.tcl` from the envelope logs at typ, slow and fast of the sign-off run that `.ci/run` made in a clean clone of commit 6f3d1ba on the 8-core machine, with an empty HOME and nothing else running. The losses are taken over the bench's one-period window of 8.6 to 9.6 us.
 
 The op-amp's quiescent and ripple losses together are the largest share at every corner, ahead of the switch conduction and the inductor's resistance, and the gate drive follows the supply from slow to fast. The body diode conducts on no edge of the window.
 
 <!-- losses begin -->
 
-Figures from the sign-off run that .ci/run made in a clean clone of commit 9db104d on the 8-core machine, with an empty HOME and nothing else running, written by scripts/losses.tcl from build/signoff/cavity_tracker/spec/envelope/typ/run.log, build/signoff/cavity_tracker/spec/envelope/slow/run.log, build/signoff/cavity_tracker/spec/envelope/fast/run.log.
+Figures from the sign-off run that .ci/run made in a clean clone of commit 6f3d1ba on the 8-core machine, with an empty HOME and nothing else running, written by scripts/losses.tcl from build/signoff/cavity_tracker/spec/envelope/typ/run.log, build/signoff/cavity_tracker/spec/envelope/slow/run.log, build/signoff/cavity_tracker/spec/envelope/fast/run.log.
 
 | Loss (mW) | typ | slow | fast |
 |---|---|---|---|
-| Inductor resistance | 8.58 | 8.41 | 8.68 |
-| Switch conduction | 13.38 | 13.98 | 14.28 |
-| Gate drive | 4.38 | 2.91 | 5.79 |
+| Inductor resistance | 8.61 | 8.43 | 8.65 |
+| Switch conduction | 13.40 | 13.99 | 14.25 |
+| Gate drive | 4.36 | 2.90 | 5.79 |
 | Body diode | 0.00 | 0.00 | 0.00 |
-| Op-amp quiescent | 16.45 | 13.35 | 19.92 |
-| Op-amp ripple current | 6.72 | 5.74 | 8.05 |
+| Op-amp quiescent | 16.45 | 13.35 | 19.89 |
+| Op-amp ripple current | 6.67 | 5.70 | 8.17 |
 | Bias | 0.20 | 0.18 | 0.22 |
-| Rest | 5.95 | 4.86 | 7.19 |
-| Energy gained by the inductor | -1.01 | -0.28 | 0.99 |
-| Sum | 54.65 | 49.14 | 65.12 |
-| Supply less load | 54.52 | 49.07 | 64.97 |
-| Sum against supply less load (%) | 0.23 | 0.15 | 0.23 |
+| Rest | 5.88 | 4.81 | 7.19 |
+| Energy gained by the inductor | 1.04 | 0.23 | 0.92 |
+| Sum | 56.60 | 49.59 | 65.09 |
+| Supply less load | 56.45 | 49.50 | 64.94 |
+| Sum against supply less load (%) | 0.27 | 0.18 | 0.23 |
 
 <!-- losses end -->
 

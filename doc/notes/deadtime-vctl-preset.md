@@ -81,3 +81,7 @@ In the idle bench only idle_disabled_ua moved, from 119.46 to 116.67 uA. Its win
 ## Whole circuit
 
 In the envelope bench at typ on 4a30742, with vctl written out, vctl was 0.950 V when the switcher was enabled at 8.001 us, and on each of the 49 rising edges up to the stop it read between 0.951 and 0.975 V, from the first edge on. The run gave 67.83% and 24.78 mV at 28.0 MHz, with no body-diode time and a gate excess of 0.16 V.
+
+## Mismatch
+
+The preset was not run against mismatch on its own. In the sign-off run of 6f3d1ba the six mismatch envelope runs (samples 1 and 2 at typ, slow and fast) had no body-diode time in the window and 0.147 to 0.179 V of gate excess from done, against 0.149 to 0.179 V in the nominal runs.

@@ -1,6 +1,6 @@
 # Envelope run stopped in the search and then hung
 
-In the clean-clone `.ci/run` of commit 205ed0a, the envelope bench's typ mismatch sample 1 stopped at 7.81 us, inside the search, with "timestep too small" at reltol 1e-3. The deck then went on to `resume` for its stop, and a resume after a failed run starts the run again. The co-simulated logic cannot start twice ("This VVP simulation has already run and can not be reused"), and ngspice waited on a lock with no CPU time until the run was killed, 17 minutes later. The sign-off would have waited for the bench's 60-minute limit.
+In the clean-clone `.ci/run` of commit 205ed0a, the envelope bench's typ mismatch sample 1 stopped at 7.81 us, inside the search, with "timestep too small" at reltol 1e-3. The deck then went on to `resume` for its stop, and a resume after a failed run starts the run again. The co-simulated logic cannot start twice ("This VVP simulation has already run and can not be reused"), and ngspice waited on a lock with no CPU time. It was still waiting 17 minutes later, when the run was stopped, and the sign-off would have waited for the bench's 60-minute limit.
 
 The stop is the comparator's slow decision near a zero residual, the kind the offset bench met (see the notes on the comparator's bare nets and on the offset bench run time). The same deck, cut to end at 8.05 us, stopped at the same instant without KLU and ran through with it, so the solver's order alone decides whether a given sample stops.
 
