@@ -45,7 +45,7 @@ The offset rows give the worst sample at each corner. The switching frequency is
 
 The averaged model, fitted from block runs at each corner, gave 67.69, 70.47 and 64.37% on the test envelope at typ, slow and fast, against 67.89, 70.41 and 64.66% from the transistor run inside the same bench, so it agreed within 0.3 points against the specification's 3. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet. `doc/losses.md` divides the loss at each corner among the inductor, the switches, the gate drive, the op-amp, the bias and the rest, and holds the model's sweep of the op-amp's tracking currents, the switch width and the hysteresis band, which found no point that reaches 71% at typ and 69% at every corner with at most 40 mV of tracking error.
 
-The same `.ci/run` took 19.9 minutes and 105.7 minutes of CPU (user 6288 s plus sys 55 s, from `/usr/bin/time -v`), within the 170 minutes that the plan allows on this machine so that a two-core machine finishes inside CI's 120-minute limit. signoff ran up to eight simulations at a time on the 8 cores, and the one-minute load average, sampled every 20 s, was 5.4 on average and 8.2 at most. Its 74 simulations took 101.2 minutes, each timed from its deck to the last write of its log, the faults' runs included: 15 envelope runs 59.6 minutes, 24 offset runs 15.0, the model's three corners 18.4, the loop bench and the divider fault 6.2, and the rest 2.0. The run of 4fc1563 had taken 244.6 minutes of CPU and 241 minutes of simulation. The design note on the sign-off run time lists what changed.
+The same `.ci/run` took 19.9 minutes and 105.7 minutes of CPU (user 6288 s plus sys 55 s, from `/usr/bin/time -v`), within the project's budget of 170 minutes on this machine, which lets a two-core machine finish inside CI's 120-minute limit. signoff ran up to eight simulations at a time on the 8 cores, and the one-minute load average, sampled every 20 s, was 5.4 on average and 8.2 at most. Its 74 simulations took 101.2 minutes, each timed from its deck to the last write of its log, the faults' runs included: 15 envelope runs 59.6 minutes, 24 offset runs 15.0, the model's three corners 18.4, the loop bench and the divider fault 6.2, and the rest 2.0. The run of 4fc1563 had taken 244.6 minutes of CPU and 241 minutes of simulation. The design note on the sign-off run time lists what changed.
 
 The rising edge's handover and the stop are closed by the dead-time buffer, so the power gates see their supply plus the drop of the switch that is on. At a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, above the 3.3 V rating of the hv gate, which signoff does not check. Into 10 ohm and at 2 MHz, outside the gate-stress row, the excess reached 0.50 V (slow) and 0.40 V (fast) (`doc/datasheet.md`, Gate stress).
 
