@@ -64,10 +64,10 @@ sim: logic
 	cd $$run && ngspice -b deck.sp > run.log 2>&1; status=$$?; \
 	grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status
 
-# Every block bench, the loop, the noise and the envelope bench at the sign-off corners and the crossings
+# Every block bench, the loop, noise, stop and envelope benches at the sign-off corners and the crossings
 # JOBS=8 runs eight benches at a time; the envelope runs take about six minutes each.
 CROSSINGS := typ slow fast slow_hot fast_hot_low fast_cold slow_bcs fast_wcs
-CROSSING_BENCHES := $(BLOCK_BENCHES) loop noise envelope
+CROSSING_BENCHES := $(BLOCK_BENCHES) loop noise stop envelope
 JOBS ?= 1
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing.$(corner).$(bench)))
 

@@ -11,6 +11,8 @@ C {ipin.sym} 240 -1400 0 0 {name=p4 lab=en}
 C {ipin.sym} 320 -1400 0 0 {name=p5 lab=sw}
 C {opin.sym} 400 -1400 0 0 {name=p6 lab=gp}
 C {opin.sym} 480 -1400 0 0 {name=p7 lab=gn}
+C {ipin.sym} 560 -1400 0 0 {name=p8 lab=vout}
+C {opin.sym} 640 -1400 0 0 {name=p9 lab=active}
 T {input and enable} 0 -1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -1100 0 0 {name=MPI l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -1070 0 0 {name=l1 lab=inb}
@@ -324,7 +326,7 @@ C {lab_pin.sym} 6120 730 0 0 {name=l420 lab=vctl}
 C {lab_pin.sym} 6080 700 0 0 {name=l421 lab=enb}
 C {lab_pin.sym} 6120 700 0 0 {name=l422 lab=vss}
 T {passes the preset while disabled, so the charge of RP drains into the replica at enable and not into vctl} 6160.0 745.0 0 0 0.2 0.2 {}
-T {NMOS gate held high} 6600 -1240 0 0 0.3 0.3 {}
+T {NMOS gate held high in this hold} 6600 -1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -1100 0 0 {name=MPT1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6720 -1070 0 0 {name=l215 lab=gnl}
 C {lab_pin.sym} 6720 -1130 0 0 {name=l216 lab=vdd}
@@ -332,7 +334,7 @@ C {lab_pin.sym} 6680 -1100 0 0 {name=l217 lab=gn}
 C {lab_pin.sym} 6720 -1100 0 0 {name=l218 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6700 -900 0 0 {name=MNT1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6720 -930 0 0 {name=l219 lab=gnl}
-C {lab_pin.sym} 6720 -870 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} 6720 -870 0 0 {name=l220 lab=gnstack}
 C {lab_pin.sym} 6680 -900 0 0 {name=l221 lab=gn}
 C {lab_pin.sym} 6720 -900 0 0 {name=l222 lab=vss}
 C {sg13g2_pr/rppd.sym} 6700 -700 0 0 {name=RT w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -368,12 +370,12 @@ C {lab_pin.sym} 7320 -670 0 0 {name=l243 lab=za}
 C {lab_pin.sym} 7320 -730 0 0 {name=l244 lab=zt}
 C {lab_pin.sym} 7280 -700 0 0 {name=l245 lab=sws}
 C {lab_pin.sym} 7320 -700 0 0 {name=l246 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -500 0 0 {name=MZ2 l=1u w=44u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -500 0 0 {name=MZ2 l=1u w=40.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 7320 -470 0 0 {name=l247 lab=zo}
 C {lab_pin.sym} 7320 -530 0 0 {name=l248 lab=zt}
 C {lab_pin.sym} 7280 -500 0 0 {name=l249 lab=vss}
 C {lab_pin.sym} 7320 -500 0 0 {name=l250 lab=vdd}
-T {10 percent wider, trips about 5 mV early against the logic's delay} 7360.0 -455.0 0 0 0.2 0.2 {}
+T {1.5 percent wider, balances the second stage and leaves the trip about 2 mA late, so that a stop with vout collapsing waits for the backstop} 7360.0 -455.0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7300 -300 0 0 {name=MZA l=1u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 7320 -330 0 0 {name=l251 lab=za}
 C {lab_pin.sym} 7320 -270 0 0 {name=l252 lab=vss}
@@ -435,7 +437,7 @@ C {lab_pin.sym} 8520 -530 0 0 {name=l295 lab=sz}
 C {lab_pin.sym} 8520 -470 0 0 {name=l296 lab=vss}
 C {lab_pin.sym} 8480 -500 0 0 {name=l297 lab=gnhd}
 C {lab_pin.sym} 8520 -500 0 0 {name=l298 lab=vss}
-T {backstop timer, about 250 ns after en falls} 9000 -1240 0 0 0.3 0.3 {}
+T {backstop timer, about 580 ns after en falls} 9000 -1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9100 -1100 0 0 {name=MPW1 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 9120 -1070 0 0 {name=l299 lab=tc}
 C {lab_pin.sym} 9120 -1130 0 0 {name=l300 lab=vdd}
@@ -446,7 +448,7 @@ C {lab_pin.sym} 9120 -930 0 0 {name=l303 lab=tc}
 C {lab_pin.sym} 9120 -870 0 0 {name=l304 lab=vss}
 C {lab_pin.sym} 9080 -900 0 0 {name=l305 lab=en}
 C {lab_pin.sym} 9120 -900 0 0 {name=l306 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 9100 -700 0 0 {name=CW model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9100 -700 0 0 {name=CW model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 9100 -730 0 0 {name=l307 lab=tc}
 C {lab_pin.sym} 9100 -670 0 0 {name=l308 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9100 -500 0 0 {name=MPW2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -589,3 +591,70 @@ C {lab_pin.sym} 12100 -870 0 0 {name=l410 lab=vss}
 C {capa.sym} 12100 -700 0 0 {name=C12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 12100 -730 0 0 {name=l411 lab=gnhd}
 C {lab_pin.sym} 12100 -670 0 0 {name=l412 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 12700 -1100 0 0 {name=MNT1H l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 12720 -1130 0 0 {name=l423 lab=gnstack}
+C {lab_pin.sym} 12720 -1070 0 0 {name=l424 lab=vss}
+C {lab_pin.sym} 12680 -1100 0 0 {name=l425 lab=hold}
+C {lab_pin.sym} 12720 -1100 0 0 {name=l426 lab=vss}
+T {with MNT1, a NAND of gn and hold, so gn counts only from the hold's start} 12760.0 -1055.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 12700 -900 0 0 {name=MPT1H l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 12720 -870 0 0 {name=l427 lab=gnl}
+C {lab_pin.sym} 12720 -930 0 0 {name=l428 lab=vdd}
+C {lab_pin.sym} 12680 -900 0 0 {name=l429 lab=hold}
+C {lab_pin.sym} 12720 -900 0 0 {name=l430 lab=vdd}
+T {lead on the current's slope} 13200 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 13300 -1100 0 0 {name=MNRL l=0.6u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 13320 -1130 0 0 {name=l431 lab=rep}
+C {lab_pin.sym} 13320 -1070 0 0 {name=l432 lab=vss}
+C {lab_pin.sym} 13280 -1100 0 0 {name=l433 lab=gn}
+C {lab_pin.sym} 13320 -1100 0 0 {name=l434 lab=vss}
+T {one finger of the power NMOS, 1/240 of its on-resistance} 13360.0 -1055.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 13300 -900 0 0 {name=RV w=0.5e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 13300 -930 0 0 {name=l435 lab=vout}
+C {lab_pin.sym} 13300 -870 0 0 {name=l436 lab=rep}
+T {about 17 kohm, so the trip leads zero current by about 14 ns of the slope vout/L, the delay of the comparator and the release path} 13360.0 -855.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 13300 -700 0 0 {name=R1B w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 13300 -730 0 0 {name=l437 lab=rep}
+C {lab_pin.sym} 13300 -670 0 0 {name=l438 lab=sws}
+T {equal to R1, so sws is the mean of sw and rep} 13360.0 -655.0 0 0 0.2 0.2 {}
+T {damper closed from the release} 13800 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 13900 -1100 0 0 {name=MPD1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 13920 -1070 0 0 {name=l439 lab=idlestack}
+C {lab_pin.sym} 13920 -1130 0 0 {name=l440 lab=vdd}
+C {lab_pin.sym} 13880 -1100 0 0 {name=l441 lab=enbuf}
+C {lab_pin.sym} 13920 -1100 0 0 {name=l442 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 13900 -900 0 0 {name=MPD2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 13920 -870 0 0 {name=l443 lab=idle}
+C {lab_pin.sym} 13920 -930 0 0 {name=l444 lab=idlestack}
+C {lab_pin.sym} 13880 -900 0 0 {name=l445 lab=holdr}
+C {lab_pin.sym} 13920 -900 0 0 {name=l446 lab=vdd}
+T {holdr leads enbuf at the stop, so the damper stays open into the hold} 13960.0 -855.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 13900 -700 0 0 {name=MND1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 13920 -730 0 0 {name=l447 lab=idle}
+C {lab_pin.sym} 13920 -670 0 0 {name=l448 lab=vss}
+C {lab_pin.sym} 13880 -700 0 0 {name=l449 lab=enbuf}
+C {lab_pin.sym} 13920 -700 0 0 {name=l450 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 13900 -500 0 0 {name=MND2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 13920 -530 0 0 {name=l451 lab=idle}
+C {lab_pin.sym} 13920 -470 0 0 {name=l452 lab=vss}
+C {lab_pin.sym} 13880 -500 0 0 {name=l453 lab=holdr}
+C {lab_pin.sym} 13920 -500 0 0 {name=l454 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 13900 -300 0 0 {name=MPD3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 13920 -270 0 0 {name=l455 lab=active}
+C {lab_pin.sym} 13920 -330 0 0 {name=l456 lab=vdd}
+C {lab_pin.sym} 13880 -300 0 0 {name=l457 lab=idle}
+C {lab_pin.sym} 13920 -300 0 0 {name=l458 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 13900 -100 0 0 {name=MND3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 13920 -130 0 0 {name=l459 lab=active}
+C {lab_pin.sym} 13920 -70 0 0 {name=l460 lab=vss}
+C {lab_pin.sym} 13880 -100 0 0 {name=l461 lab=idle}
+C {lab_pin.sym} 13920 -100 0 0 {name=l462 lab=vss}
+C {capa.sym} 12100 -500 0 0 {name=C13 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 12100 -530 0 0 {name=l463 lab=idle}
+C {lab_pin.sym} 12100 -470 0 0 {name=l464 lab=vss}
+C {capa.sym} 12100 -300 0 0 {name=C14 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 12100 -330 0 0 {name=l465 lab=active}
+C {lab_pin.sym} 12100 -270 0 0 {name=l466 lab=vss}
+C {capa.sym} 12100 -100 0 0 {name=C15 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 12100 -130 0 0 {name=l467 lab=gnstack}
+C {lab_pin.sym} 12100 -70 0 0 {name=l468 lab=vss}

@@ -38,6 +38,7 @@ set limits {
     envelope tracking_mv {} 50 "the specification's tracking error"
     envelope cal_cycles {} 64 "the specification's calibration time"
     envelope gate_excess_v {} 0.4 "the gate stress row"
+    stop gate_excess_v {} 0.4 "the stop gate stress row"
 }
 
 # Read one run's figures with the case each belongs to, or an error

@@ -88,6 +88,60 @@ proc check_error {name what script} {
     }
 }
 
+puts "stop figures on known signals"
+lassign [run_case stop_figures stop_figures.sp {}] status figures
+expect stop $figures gate_excess_v 0.5 0.005
+expect stop $figures worst_case 1 0
+expect stop $figures release_ma -6.0 0.05
+expect stop $figures hold_ns 120.0 0.2
+expect stop $figures settle_max_mv 10.0 0.05
+
+puts "stop figures with the larger excess in the first stop"
+lassign [run_case stop_first stop_figures.sp {
+    {vsw sw 0 pwl(0 1 305n 1 310n -0.2 315n 1 825n 1 830n -0.5 835n 1)}
+    {vsw sw 0 pwl(0 1 305n 1 310n -0.5 315n 1 825n 1 830n -0.2 835n 1)}
+}] status figures
+expect stop_first $figures gate_excess_v 0.5 0.005
+expect stop_first $figures worst_case 0 0
+expect stop_first $figures release_ma 4.0 0.05
+expect stop_first $figures hold_ns 100.0 0.2
+
+puts "stop figures with gn falling at the stop before the hold"
+lassign [run_case stop_handover stop_figures.sp {
+    {151n 3.3 300n 3.3 301n 0} {151n 3.3 202n 3.3 203n 0 210n 0 211n 3.3 300n 3.3 301n 0}
+}] status figures
+expect stop_handover $figures gate_excess_v 0.5 0.005
+lassign [run_case stop_handover_first stop_figures.sp {
+    {151n 3.3 300n 3.3 301n 0} {151n 3.3 202n 3.3 203n 0 210n 0 211n 3.3 300n 3.3 301n 0}
+    {vsw sw 0 pwl(0 1 305n 1 310n -0.2 315n 1 825n 1 830n -0.5 835n 1)}
+    {vsw sw 0 pwl(0 1 305n 1 310n -0.5 315n 1 825n 1 830n -0.2 835n 1)}
+}] status figures
+expect stop_handover_first $figures hold_ns 100.0 0.2
+expect stop_handover_first $figures release_ma 4.0 0.05
+
+puts "stop figures with sw flying above the supply instead"
+lassign [run_case stop_high stop_figures.sp {
+    {830n -0.5 835n 1)} {830n 4.1 835n 1)}
+}] status figures
+expect stop_high $figures gate_excess_v 0.8 0.005
+expect stop_high $figures worst_case 1 0
+
+puts "stop figures at a higher corner supply"
+lassign [run_case stop_vdd stop_figures.sp {
+    {.csparam vdd_corner=3.3} {.csparam vdd_corner=3.6}
+}] status figures
+expect stop_vdd $figures gate_excess_v 0.2 0.005
+
+puts "stop figures with no second stop"
+expect_failure stop_missing [run_case stop_missing stop_figures.sp {
+    {700n 3.3 701n 0)} {700n 3.3 701n 3.3)}
+}] {gate_excess_v}
+
+puts "stop figures from a run that ends before the last case"
+expect_failure stop_short [run_case stop_short stop_figures.sp {
+    {tran 0.1n 1u} {tran 0.1n 900n}
+}] {gate_excess_v}
+
 puts "envelope figures on known signals"
 lassign [run_case envelope_figures envelope_figures.sp {}] status figures
 expect envelope $figures efficiency_pct 59.386 0.1

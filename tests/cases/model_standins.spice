@@ -51,7 +51,8 @@ boutb outb vss v = v(vdd,vss) - v(out,vss)
 .ends
 
 * both gates follow in at once, with no dead time
-.subckt deadtime vdd vss in en sw gp gn
+.subckt deadtime vdd vss in en sw gp gn vout active
+bactive active vss v = v(en,vss)
 bp gp vss v = v(vdd,vss)*(0.5 - 0.5*tanh((v(in,vss) - 0.5*v(vdd,vss))/0.01))
 bn gn vss v = v(vdd,vss)*(0.5 - 0.5*tanh((v(in,vss) - 0.5*v(vdd,vss))/0.01))
 .ends
