@@ -44,7 +44,7 @@ xps vdd vss gp gn sw power_stage
 
 * add the damper, enabled while en is low
 vdamp damp_en 0 0
-xdamp vdd vss damp_en sw out damper
+xdamp vdd vss damp_en vss sw out damper
 
 * add the inductor, DC block and load
 * rbypass shorts the DC block while the switcher is disabled, so the inductor joins sw to out.

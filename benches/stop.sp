@@ -86,9 +86,9 @@ while index lt cases
   let held = supported[k]
 
   * Center the band on the load current, or lower where the PMOS could not reach its top
-  * At slow, 2.1 V into 10 ohm, the inductor current tops out near 220 mA and the PMOS never lets go.
+  * At slow_hot, 2.1 V into 10 ohm, the inductor current tops out near 200 mA with the PMOS held on.
   let i_load = level/load
-  let i_reach = 0.8*(vdd_corner - level)/4.1
+  let i_reach = (vdd_corner - level)/6
   let i_band = (i_load lt i_reach)*i_load + (i_load ge i_reach)*i_reach
   let band_level = 10*i_band
   let t_ramp = 1u*(i_band + 13m)/(vdd_corner - level - 2.6*i_band)
@@ -167,7 +167,7 @@ while index lt cases
   end
 
   * Run through the hold and the release
-  let t_start = t_drop + 250n + (1 - held)*600n
+  let t_start = t_drop + 250n + (1 - held)*1.3u
   let const.t_ends[index] = t_start
   delete all
   stop when time gt $&t_start

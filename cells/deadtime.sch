@@ -13,6 +13,7 @@ C {opin.sym} 400 -1400 0 0 {name=p6 lab=gp}
 C {opin.sym} 480 -1400 0 0 {name=p7 lab=gn}
 C {ipin.sym} 560 -1400 0 0 {name=p8 lab=vout}
 C {opin.sym} 640 -1400 0 0 {name=p9 lab=active}
+C {opin.sym} 720 -1400 0 0 {name=p10 lab=snub}
 T {input and enable} 0 -1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -1100 0 0 {name=MPI l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -1070 0 0 {name=l1 lab=inb}
@@ -437,7 +438,7 @@ C {lab_pin.sym} 8520 -530 0 0 {name=l295 lab=sz}
 C {lab_pin.sym} 8520 -470 0 0 {name=l296 lab=vss}
 C {lab_pin.sym} 8480 -500 0 0 {name=l297 lab=gnhd}
 C {lab_pin.sym} 8520 -500 0 0 {name=l298 lab=vss}
-T {backstop timer, about 580 ns after en falls} 9000 -1240 0 0 0.3 0.3 {}
+T {backstop timer, about 800 ns after en falls, 500 ns at fast_cold} 9000 -1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9100 -1100 0 0 {name=MPW1 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 9120 -1070 0 0 {name=l299 lab=tc}
 C {lab_pin.sym} 9120 -1130 0 0 {name=l300 lab=vdd}
@@ -448,7 +449,7 @@ C {lab_pin.sym} 9120 -930 0 0 {name=l303 lab=tc}
 C {lab_pin.sym} 9120 -870 0 0 {name=l304 lab=vss}
 C {lab_pin.sym} 9080 -900 0 0 {name=l305 lab=en}
 C {lab_pin.sym} 9120 -900 0 0 {name=l306 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 9100 -700 0 0 {name=CW model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9100 -700 0 0 {name=CW model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 9100 -730 0 0 {name=l307 lab=tc}
 C {lab_pin.sym} 9100 -670 0 0 {name=l308 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9100 -500 0 0 {name=MPW2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -658,3 +659,42 @@ C {lab_pin.sym} 12100 -270 0 0 {name=l466 lab=vss}
 C {capa.sym} 12100 -100 0 0 {name=C15 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 12100 -130 0 0 {name=l467 lab=gnstack}
 C {lab_pin.sym} 12100 -70 0 0 {name=l468 lab=vss}
+T {snubber from the decision until the backstop} 14400 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 14500 -1100 0 0 {name=MPU1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 14520 -1070 0 0 {name=l469 lab=snubb}
+C {lab_pin.sym} 14520 -1130 0 0 {name=l470 lab=vdd}
+C {lab_pin.sym} 14480 -1100 0 0 {name=l471 lab=rel}
+C {lab_pin.sym} 14520 -1100 0 0 {name=l472 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 14500 -900 0 0 {name=MPU2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 14520 -870 0 0 {name=l473 lab=snubb}
+C {lab_pin.sym} 14520 -930 0 0 {name=l474 lab=vdd}
+C {lab_pin.sym} 14480 -900 0 0 {name=l475 lab=tob}
+C {lab_pin.sym} 14520 -900 0 0 {name=l476 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 14500 -700 0 0 {name=MNU1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 14520 -730 0 0 {name=l477 lab=snubb}
+C {lab_pin.sym} 14520 -670 0 0 {name=l478 lab=snubstack}
+C {lab_pin.sym} 14480 -700 0 0 {name=l479 lab=rel}
+C {lab_pin.sym} 14520 -700 0 0 {name=l480 lab=vss}
+T {rel rises at the decision, about 5 gates before gn falls} 14560.0 -655.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 14500 -500 0 0 {name=MNU2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 14520 -530 0 0 {name=l481 lab=snubstack}
+C {lab_pin.sym} 14520 -470 0 0 {name=l482 lab=vss}
+C {lab_pin.sym} 14480 -500 0 0 {name=l483 lab=tob}
+C {lab_pin.sym} 14520 -500 0 0 {name=l484 lab=vss}
+T {tob low, a release by the backstop, leaves the snubber open} 14560.0 -455.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 14500 -300 0 0 {name=MPU3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 14520 -270 0 0 {name=l485 lab=snub}
+C {lab_pin.sym} 14520 -330 0 0 {name=l486 lab=vdd}
+C {lab_pin.sym} 14480 -300 0 0 {name=l487 lab=snubb}
+C {lab_pin.sym} 14520 -300 0 0 {name=l488 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 14500 -100 0 0 {name=MNU3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 14520 -130 0 0 {name=l489 lab=snub}
+C {lab_pin.sym} 14520 -70 0 0 {name=l490 lab=vss}
+C {lab_pin.sym} 14480 -100 0 0 {name=l491 lab=snubb}
+C {lab_pin.sym} 14520 -100 0 0 {name=l492 lab=vss}
+C {capa.sym} 12100 100 0 0 {name=C16 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 12100 70 0 0 {name=l493 lab=snubb}
+C {lab_pin.sym} 12100 130 0 0 {name=l494 lab=vss}
+C {capa.sym} 12100 300 0 0 {name=C17 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 12100 270 0 0 {name=l495 lab=snub}
+C {lab_pin.sym} 12100 330 0 0 {name=l496 lab=vss}

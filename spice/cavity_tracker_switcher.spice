@@ -2,8 +2,8 @@
 
 .subckt cavity_tracker_switcher vdd vss cmp sw_en_h sw vout gp gn
 
-xdeadtime vdd vss cmp sw_en_h sw gp gn vout active deadtime
+xdeadtime vdd vss cmp sw_en_h sw gp gn vout active snub deadtime
 xpower vdd vss gp gn sw power_stage
-xdamper vdd vss active sw vout damper
+xdamper vdd vss active snub sw vout damper
 
 .ends cavity_tracker_switcher

@@ -137,6 +137,11 @@ expect_failure stop_missing [run_case stop_missing stop_figures.sp {
     {700n 3.3 701n 0)} {700n 3.3 701n 3.3)}
 }] {gate_excess_v}
 
+puts "stop figures with the NMOS still on at the end of a case"
+expect_failure stop_held [run_case stop_held stop_figures.sp {
+    {820n 3.3 821n 0)} {820n 3.3 990n 3.3 991n 0)}
+}] {gate_excess_v}
+
 puts "stop figures from a run that ends before the last case"
 expect_failure stop_short [run_case stop_short stop_figures.sp {
     {tran 0.1n 1u} {tran 0.1n 900n}

@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 ven en 0 0
 vout out 0 1.5
 vsw sw 0 dc 1.51 ac 1
-xdamp vdd 0 en sw out damper
+xdamp vdd 0 en 0 sw out damper
 
 .csparam vdd_v={vdd}
 .control

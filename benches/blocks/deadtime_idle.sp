@@ -10,7 +10,7 @@ rin src in 1k
 ven en 0 pwl(0 {vdd} 250n {vdd} 251n 0)
 
 * buffer with its power stage, switch node held by 20 ohm
-xdt vdd 0 in en sw gp gn mid active deadtime
+xdt vdd 0 in en sw gp gn mid active snub deadtime
 xps vdd 0 gp gn sw power_stage
 vprobe sw swp 0
 rsw swp mid 20

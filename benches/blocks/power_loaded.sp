@@ -19,13 +19,13 @@ ren ensrc enin 1k
 xlev vdd vdig 0 enin en enb level_up
 
 * device under test, power switch currents through their own ammeters
-xdt vdd 0 in en sw gp gn vo active deadtime
+xdt vdd 0 in en sw gp gn vo active snub deadtime
 vps vdd vdd_ps 0
 vns vss_ps 0 0
 xps vdd_ps vss_ps gp gn sw power_stage
 
 * idle damper, off while en is high
-xdamp vdd 0 active sw vo damper
+xdamp vdd 0 active snub sw vo damper
 
 * inductor into the output stand-in, about 120 mA
 * The output steps down 1 V for the first 120 ns to ramp the inductor current up quickly.

@@ -35,6 +35,14 @@ while case_index lt cases
     quit 1
   end
 
+  * Refuse a case that ends with the NMOS still on
+  let gn_end = 100
+  meas tran gn_end find v(gn) at=$&t_end
+  if gn_end gt vhalf
+    echo "error: case $&case_index ends with the NMOS still on"
+    quit 1
+  end
+
   * Find the NMOS release, the last fall of gn in the case, and the inductor current at it
   * A stop that never turns the NMOS on reads as a release at the stop.
   let t_release = t_stop

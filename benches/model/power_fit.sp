@@ -21,9 +21,9 @@ ren ensrc enin 1k
 xlev vdd vdig 0 enin en enb level_up
 
 * device under test, the damper off
-xdt vdd 0 in en sw gp gn vo active deadtime
+xdt vdd 0 in en sw gp gn vo active snub deadtime
 xps vdd 0 gp gn sw power_stage
-xdamp vdd 0 active sw vo damper
+xdamp vdd 0 active snub sw vo damper
 
 * inductor into the output stand-in
 * The output steps down 1 V until the time ramp, which each fit point sets so that the inductor current starts

@@ -51,8 +51,9 @@ boutb outb vss v = v(vdd,vss) - v(out,vss)
 .ends
 
 * both gates follow in at once, with no dead time
-.subckt deadtime vdd vss in en sw gp gn vout active
+.subckt deadtime vdd vss in en sw gp gn vout active snub
 bactive active vss v = v(en,vss)
+rsnub snub vss 1meg
 bp gp vss v = v(vdd,vss)*(0.5 - 0.5*tanh((v(in,vss) - 0.5*v(vdd,vss))/0.01))
 bn gn vss v = v(vdd,vss)*(0.5 - 0.5*tanh((v(in,vss) - 0.5*v(vdd,vss))/0.01))
 .ends
@@ -65,6 +66,6 @@ sn sw vss gn vss ideal_n
 .model ideal_n sw vt=1.65 vh=0.1 ron=1 roff=1e9
 .ends
 
-.subckt damper vdd vss en sw out
+.subckt damper vdd vss en snub sw out
 roff sw out 1e9
 .ends

@@ -6,4 +6,4 @@ The band stand-in now adds a 5 V offset that holds the PMOS command off until 20
 
 A first version of the band was an ideal switch with hysteresis. Its state at the operating point was ambiguous, and the smooth band that replaced it solves at the operating point without stepping when it holds the PMOS command off.
 
-At slow, 2.1 V into 10 ohm, the inductor current topped out near 220 mA with the PMOS held on, and the band's top at 223 mA was never reached, so the run waited for an NMOS phase until its 40 us end. The band is now centred at the load current or at 0.8 of (vdd - vout) / 4.1 ohm, whichever is lower.
+At slow, 2.1 V into 10 ohm, the inductor current topped out near 220 mA with the PMOS held on, and the band's top at 223 mA was never reached, so the run waited for an NMOS phase until its 40 us end. A band centred at 0.8 of (vdd - vout) / 4.1 ohm still took more than 500 ns to reach its top at slow_hot. The band is now centred at the load current or at (vdd - vout) / 6 ohm, whichever is lower, and a case fails if no phase comes within 500 ns of its arming time.

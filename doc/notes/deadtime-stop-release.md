@@ -7,3 +7,5 @@ At 43 um the release came at +0.5 mA and sw still reached vdd + 0.45 V from the 
 A soft release, with gn discharged by a weak NMOS, was tried to damp the ring and was dropped, because the current kept reversing while the NMOS stayed on.
 
 In the whole circuit two more faults showed. At 2 MHz the stop came in a PMOS phase, and the NMOS, armed through the three gates of the hold chain, came on 8 ns after the PMOS let go: sw fell to -1.04 V and the PMOS saw vdd + 1.03 V. The arming now takes enb and the release latch's relb directly (MPK1, MPK2, MNK1, MNK2), two gates from en, and the same run gave vdd + 0.30 V. The envelope runs at typ with the extracted op-amp and at the slow_bcs crossing also stopped with "timestep too small" at the release. Estimated wire loads of 10 fF on the hold logic's nets let both runs through.
+
+The fixed lead held only at the 2.0 V stop. It was later replaced by a lead that follows the slope vout / L, described in the note on the stop released with current flowing below the 2.0 V stop.
