@@ -59,7 +59,7 @@ The whole-circuit figures in this datasheet were taken with the sources below, a
 
 Hold rst_n low for at least two clock cycles after the supplies are up. While it is low, the logic holds the trim at code 32 with the switcher off. The rising edge of rst_n starts a search of 27 clock cycles at the bias that en_sw selects, and done rises when it ends. The specification allows 64 cycles. Hold env steady while the search runs, because the search trims the offset at the op-amp's input level of that moment. The benches hold env at 1.5 V and start the envelope only after done.
 
-When done rises, the loop closes and the switcher starts if en_sw is high. If you raise en_sw after done, the logic raises the bias and searches again before it allows the switcher, so the code always belongs to the bias in use. If you lower en_sw, the switcher stops at once and the bias falls on a later clock cycle, with the code kept. The stop ends in the NMOS phase: the NMOS stays on until the inductor current has fallen to zero, which takes about L times the current over vout (50 ns from 100 mA at 2 V), and the damper then holds sw near vout. If nothing holds vout, the current decays without crossing zero, and a timer ends the hold after about 580 ns (510 ns at the fast corner).
+When done rises, the loop closes and the switcher starts if en_sw is high. If you raise en_sw after done, the logic raises the bias and searches again before it allows the switcher, so the code always belongs to the bias in use. If you lower en_sw, the switcher stops at once and the bias falls on a later clock cycle, with the code kept. The stop ends in the NMOS phase: the NMOS stays on until the inductor current has fallen to zero, which takes about L times the current over vout (50 ns from 100 mA at 2 V), and the damper then holds sw near vout. If nothing holds vout, the current decays without crossing zero, and a timer ends the hold after about 0.8 us at typ (0.5 to 1.4 us over the corners and crossings).
 
 ### Envelope
 
