@@ -161,7 +161,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - Any corner, en_sw falling with vout below about 1.8 V. The zero-current comparator trips about 5 mV early to cover the 3 ns of the latch and the NMOS driver, a lead that suits the test envelope's stop at 2.0 V, where the inductor current falls at about 2 V/uH. At a lower vout the current falls more slowly, as vout / L, and the NMOS lets go while current still flows, which the body diode then carries. The sign-off's own waveforms show a release at +3.2 mA at slow into 10 ohm (vout 0.75 V, sw at -0.51 V, 0.50 V of gate excess) and at +5 mA at fast with the 2 MHz envelope (vout 1.14 V, sw at -0.41 V, 0.41 V). A stop at vout 0.83 V into 15 ohm at typ reached 0.98 V another way. en_sw fell 0.5 ns into a short PMOS phase, the comparator, biased only from the start of the hold, took the still-high sw for zero current, and the gn-high condition was already met from the NMOS-heavy cycles before (duty about 0.25). The NMOS let go at 52 mA 2 ns after it came on, and the body diode freewheeled for 29.7 ns with sw down to -0.98 V and gp at vdd. The gate-stress row saw none of this, because the test envelope always stops at its 2.0 V peak.
      - 0.41 to 0.98 V of gate excess and up to 30 ns of body-diode freewheel once a frame, at every stop below the envelope's peak
      - Every stop keeps the gate row's 0.4 V at any output level from 0.8 to 2.1 V, into 10 to 30 ohm, and from either phase. The comparator decides only after it has settled in the hold with the NMOS on, whatever the phase and duty before the stop.
-     - Still to come. A stop bench at 0.8 to 2.1 V, 10 and 30 ohm, from both phases and with stops that leave vout to the load, run at the corners and the crossings, and gate rows on the 10 ohm and 2 MHz envelope runs. None of these is built yet.
+     - The stop bench (row stop_gate_stress) stops the switcher 3 ns into an NMOS phase and 0.5 ns into a PMOS phase at 0.8, 1.2, 1.6 and 2.1 V into 10 and 30 ohm, and the rows gate_stress_10ohm and gate_stress_2mhz hold the envelope runs at 10 ohm and 2 MHz to 0.4 V. The comparator now counts gn only from the hold's start, a replica of the NMOS gives it a lead of vout / L, and a snubber closes from its decision (the design note on the stop released with current flowing below the 2.0 V stop). RUNREF
    * - 22
      - The clean-clone ``.ci/run`` of commit 4fc1563 on the 8-core machine took 42.6 minutes and 244.6 minutes of CPU, up from 205 minutes, and its 74 simulations added up to 241 minutes. The envelope's 15 runs took 122 minutes, the offset bench's 24 runs 61 minutes (put down to a 2 ns step limit, which in fact loosened the step from the 1 ns print step), the model's three corners 44 minutes with its block runs in series and a power fit 40 periods long, and the loop bench with a fault 14 minutes. Limited to two cores, the same commit passed in 147.8 minutes with 278.3 minutes of CPU, and the planned modes and drawn cells add more.
      - on a two-core machine CI runs past its 120-minute limit, so nothing lands
