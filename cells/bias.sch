@@ -24,11 +24,12 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=ib_amp}
 C {lab_pin.sym} 220 30 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=iref}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M3 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M3 l=4u w=4.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=ib_ab}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=iref}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
+T {0.6 of iref, the class-AB point of the efficiency sweep} 460 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M4 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=ib_cmp}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=vss}

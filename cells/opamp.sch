@@ -177,10 +177,10 @@ C {lab_pin.sym} 420 2030 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 420 2000 0 0 {name=l100 lab=vss}
 T {floating sink, width set for zero systematic offset} 430 2045 0 0 0.15 0.15 {}
 T {Miller branches, opened in calibration} -60 2270 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C1 model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2370 0 0 {name=l103 lab=out}
 C {lab_pin.sym} 200 2430 0 0 {name=l104 lab=miller_c}
-T {4 pF, returned into the cascode source} 230 2445 0 0 0.15 0.15 {}
+T {5 pF into the cascode source, sized for the idle margin at slow_bcs} 230 2445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=M22 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l105 lab=miller_c}
 C {lab_pin.sym} 380 2400 0 0 {name=l106 lab=calb}
