@@ -93,16 +93,21 @@ The model reads low at every corner, by 0.4 to 0.7 points. The three transistor 
 
 ## The fault that moves the model
 
-The planted fault halved_bias_diode draws the lower diode of the op-amp's class-AB bias stack at half width. The sign-off run catches it on the quiescent row. The op-amp is one of the blocks that the model is fitted from, so the fault also moves the model. `make model CORNER=typ` was run once in a clean clone of commit dc47f97 and once in a clone of it with the patch applied and the extraction rebuilt (`make opamp-pex`).
+The planted fault narrow_miller_switch draws the switch of the op-amp's cascode Miller branch (M22) at 2 um instead of 20 um, so about ten times its on resistance sits in series with the Miller capacitor. The sign-off run catches it on the phase-margin row, whose loop bench is short. `signoff sim signoff/cavity_tracker.toml loop --corner typ,slow,fast` gave a smallest margin of 64.3, 64.9 and 63.5 degrees on commit eb51701 and 12.3, 10.2 and 14.3 degrees on a copy of it with the patch applied and `make all opamp-pex` run, each in a switcher-disabled unloaded case.
+
+The op-amp is one of the blocks that the model is fitted from. The fault raises the peak of the closed-loop impedance, from which the fit reads the loop crossover, so the crossover parameters move. `make model CORNER=typ` was run once on commit eb51701 and once on the patched copy.
 
 | Figure at the typical corner | Without the patch | With the patch |
 |---|---|---|
-| iq_idle (mA) | 1.80 | 3.02 |
-| iq_track (mA) | 4.90 | 8.34 |
-| iqo_track (mA) | 1.64 | 3.04 |
-| Model efficiency on the test envelope (%) | 67.63 | 64.00 |
+| fc_idle (MHz) | 218 | 679 |
+| fc_track (MHz) | 723 | 1740 |
+| leq_idle (nH) | 49.7 | 49.7 |
+| leq_track (nH) | 18.15 | 18.25 |
+| iq_idle, iq_track (mA) | 1.36, 3.65 | 1.36, 3.65 |
+| Model efficiency on the test envelope (%) | 68.86 | 68.86 |
+| Model tracking on the test envelope (mV) | 29.08 | 29.23 |
 
-The sign-off run catches the fault on the quiescent row, whose bench is short. The model bench, with its transistor envelope run, was not run under the patch.
+The model's efficiency hardly moves, because its loss terms hold the op-amp's currents and L_eq, which the fault leaves nearly as they were. The model bench, with its transistor envelope run, was not run under the patch.
 
 ## Limits of the model
 
