@@ -171,7 +171,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - The model's design sweep found that a class-AB current of 0.6 times today's gains about 1.1 points at every corner, and on transistors at typ it gained 0.58 points with at least 58.7 degrees of phase margin. The point was taken back because the planted halved bias-diode fault then drew 2.65 mA, under the quiescent row's 3 mA, so the row no longer caught it.
      - the design is held back for the sake of a test
      - The better class-AB point is kept, subject to finding 28, and the op-amp's fault is planted anew as another slip that a designer could make, caught by a short row and still moving a figure of the model.
-     - Still to come. The class-AB point kept with a new op-amp fault, and the loop bench run on that point at the corners and the crossings. Neither is built yet.
+     - The class-AB point of 0.6 is kept (XM3 at 4.8 um, commit eb51701), and the envelope bench gained 0.75 to 0.80 points at typ, slow and fast. The op-amp's fault is now a narrowed switch in the cascode Miller branch, which the phase-margin row catches at typ, slow and fast and which moves the model's crossover parameters (Averaged model, section "The fault that moves the model").
    * - 24
      - en falling while tracking at vout 2.2 V into 10 ohm (220 mA). The bias collapses and nothing holds vout, so with the NMOS held the current decays with a time constant of about 76 ns (1 uH over 10 + 1.571 + 1.62 ohm) and never crosses zero. The backstop of about 250 ns then lets the NMOS go with current still flowing, which the body diode takes with gp at vdd, and a lead that follows vout / L shrinks as vout collapses. A block deck of the dead-time buffer, power stage, damper and inductor into 10 ohm, with nothing else on vout (1.57 V and 157 mA at typ), released the NMOS 207 ns after en fell with 11.6 mA still flowing. sw fell to -0.68 V, and the gate excess was 0.68, 0.73 and 0.62 V at typ, slow and fast.
      - 0.62 to 0.73 V of gate excess at a stop with vout unsupported
@@ -196,4 +196,4 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - The loop bench's smallest margin is 58.8 degrees at slow_bcs (switcher disabled, no load, vout 2.0 V). At typ the class-AB point of 0.6 took the smallest margin from 66.9 to 58.7 degrees, and the same shift leaves about 50.6 degrees at slow_bcs, while the design sweep's opamp_zout gives 54.8 degrees at slow for the point. A copy of commit 4fc1563 with the bias cell's XM3 at 4.8 um gave 49.6 degrees in the idle unloaded cases at slow_bcs, 58.9 at slow and 59.7 at typ.
      - 49.6 degrees at slow_bcs, under the specification's 50
      - The point of 0.6 is kept only with at least 55 degrees in every loop case at every corner and crossing. Otherwise the class-AB current goes to 0.8 times today's (57.9 degrees at slow in the sweep, 0.5 to 0.6 points gained).
-     - Still to come. The class-AB point kept with a new op-amp fault (finding 23), and the loop bench run on that point at the corners and the crossings. Neither is built yet.
+     - The loop bench at each corner and crossing (``make sim BENCH=loop``) gave 49.6 degrees at slow_bcs and 54.7 at fast_hot_low with the Miller capacitor at 4 pF, and at least 59.3 degrees in every case with it at 5 pF, the point kept. The crossing record was not generated again.
