@@ -93,7 +93,7 @@ The model reads low at every corner, by 0.4 to 0.7 points. The three transistor 
 
 ## The fault that moves the model
 
-The planted fault narrow_miller_switch draws the switch of the op-amp's cascode Miller branch (M22) at 2 um instead of 20 um, so about ten times its on resistance sits in series with the Miller capacitor. The sign-off run catches it on the phase-margin row, whose loop bench is short. `signoff sim signoff/cavity_tracker.toml loop --corner typ,slow,fast` gave a smallest margin of 64.3, 64.9 and 63.5 degrees on commit eb51701 and 12.3, 10.2 and 14.3 degrees on a copy of it with the patch applied and `make all opamp-pex` run, each in a switcher-disabled unloaded case.
+The planted fault narrow_miller_switch draws the switch of the op-amp's cascode Miller branch (M22) at 2 um instead of 20 um, so about ten times its on resistance sits in series with the Miller capacitor. The sign-off run catches it on the phase-margin row, whose loop bench is short. `signoff sim signoff/cavity_tracker.toml loop --corner typ,slow,fast` gave a smallest margin of 64.3, 64.9 and 63.5 degrees on commit eb51701, and 12.3, 10.2 and 14.3 degrees in switcher-disabled unloaded cases on a copy of it with the patch applied and `make all opamp-pex` run.
 
 The op-amp is one of the blocks that the model is fitted from. The fault raises the peak of the closed-loop impedance, from which the fit reads the loop crossover, so the crossover parameters move. `make model CORNER=typ` was run once on commit eb51701 and once on the patched copy.
 

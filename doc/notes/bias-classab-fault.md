@@ -1,6 +1,6 @@
 # Lower class-AB current kept, op-amp fault planted anew
 
-The bias cell's class-AB sink (XM3) is drawn at 4.8 um, 0.6 of its mirror's reference, which is the class-AB point that the averaged model's design sweep found best for efficiency. The op-amp's cascode Miller capacitor (C1) is 5 pF so that every case of the loop bench keeps at least 55 degrees at this point (see the note on the idle margin at the lower class-AB current).
+The bias cell's class-AB sink (XM3) is drawn at 4.8 um, 0.6 of its mirror's reference. The averaged model's design sweep gained about 1.1 points of efficiency at every corner at this class-AB level. The op-amp's cascode Miller capacitor (C1) is 5 pF so that every case of the loop bench keeps at least 55 degrees at this point (see the note on the idle margin at the lower class-AB current).
 
 The figures below are from `signoff sim signoff/cavity_tracker.toml` on commit eb51701, one bench at one corner at a time (envelope with `--samples 0`, and the offset bench's nominal run alone). The earlier figures are from the clean-clone sign-off run of 6f3d1ba, except the nominal offset, which is from the same command on a copy of 74a99f7, whose circuit is that of 6f3d1ba.
 
@@ -20,7 +20,7 @@ The efficiency rises by 0.75 to 0.80 points at the three corners, and the tracki
 
 ## Fault
 
-The earlier planted fault drew the lower diode of the op-amp's class-AB bias stack (M15) at half width. At this class-AB point it reads 2.65 mA on the quiescent row, under the specification's 3 mA, so it no longer fails a row. It is retired, since the design is not held back to keep a fault caught.
+The earlier planted fault drew the lower diode of the op-amp's class-AB bias stack (M15) at half width. On a copy of commit eb51701 with that patch applied, the quiescent bench at typ read 2.65 mA, under the specification's 3 mA, so the fault no longer fails a row. It is retired, since the design is not held back to keep a fault caught.
 
 The quiescent current is now 1.93 mA at typ, so a slip in the class-AB bias would have to raise it by more than half to fail the quiescent row. The new fault, narrow_miller_switch, draws the switch of the cascode Miller branch (M22) at 2 um instead of 20 um, a dropped zero. About ten times the switch's on resistance then sits in series with the Miller capacitor, which the note on the indirect compensation's nulling resistor showed to cost margin. The loop bench catches it at every sign-off corner, in the switcher-disabled unloaded cases.
 
