@@ -176,7 +176,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - en falling while tracking at vout 2.2 V into 10 ohm (220 mA). The bias collapses and nothing holds vout, so with the NMOS held the current decays with a time constant of about 76 ns (1 uH over 10 + 1.571 + 1.62 ohm) and never crosses zero. The backstop of about 250 ns then lets the NMOS go with current still flowing, which the body diode takes with gp at vdd, and a lead that follows vout / L shrinks as vout collapses. A block deck of the dead-time buffer, power stage, damper and inductor into 10 ohm, with nothing else on vout (1.57 V and 157 mA at typ), released the NMOS 207 ns after en fell with 11.6 mA still flowing. sw fell to -0.68 V, and the gate excess was 0.68, 0.73 and 0.62 V at typ, slow and fast.
      - 0.62 to 0.73 V of gate excess at a stop with vout unsupported
      - The hold lasts until the current has decayed to about 1 mA, the current that the damper takes with sw above -0.4 V (about 0.41 us at the shortest time constant). The stop bench includes stops with vout left to the load alone.
-     - Still to come. The stop bench of finding 21, with its stops that leave vout to the load, run at the corners and the crossings. It is not built yet.
+     - The stop bench's cases at 2.2 V into 10 ohm and 1.5 V into 20 ohm leave vout to the load from the stop on. The comparator's static trip now sits about 2 mA late and its lead vanishes with vout, so it waits, and the backstop, now 0.5 us at fast_cold to 1.4 us at slow_hot, ends the hold with under 0.3 mA flowing (the design note on the stop released with current flowing below the 2.0 V stop). RUNREF24
    * - 25
      - In the crossing record the envelope runs on nominal devices track with 4.20 mV of input offset at slow_hot (ss, 3.0 V, 85 C, vout 5.72 mV below env), 2.90 mV at fast_hot_low and 2.15 mV at fast_cold, against 0.22, 0.82 and 0.18 mV at typ, slow and fast. Neither a row nor the record's misses holds the figure. opamp_cal's balance point moves as well, to +1.60 to +2.80 mV at slow_hot and -2.78 to -2.98 mV at fast_cold. The trim is not the cause. At slow_hot with the load at 1 Mohm the same deck lands on the same code (29) and tracks with 0.11 mV, and the offset bench there trims to 0.70 mV on nominal devices and to 0.18 and 0.34 mV at mismatch samples 1 and 4. The error comes with the load current that the op-amp carries while the switcher runs, against the op-amp's DC gain at that crossing.
      - 4.2 mV of offset while tracking into 20 ohm at slow_hot on nominal devices, over the specification's 1.5 mV inside the specified range
@@ -186,7 +186,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - The envelope run at fast_cold (ff, 3.6 V, -20 C) stops at its 2.0 V peak into 20 ohm with 0.53 V of gate excess, 4.13 V from the PMOS gate to its drain, against 0.18 V at fast. A stop bench run only at typ, slow and fast would not see it, and the crossings were only required to run to their end.
      - a measured miss of the gate limit can close without being listed
      - The stop bench runs at the crossings as well, and the gate rows are held at every crossing, with their misses listed.
-     - The crossing record already holds the envelope bench's gate_excess_v to 0.4 V at every crossing and lists the miss at fast_cold. Still to come, the stop bench of finding 21 run at the corners and the crossings, which is not built yet.
+     - ``make crossings`` runs the stop bench with the other benches, and the crossing record holds its gate_excess_v and the envelope bench's to 0.4 V at every crossing and lists each miss. RUNREF26
    * - 27
      - Slow corner, 20 ohm. en_sw falls at the 2.0 V peak, and the op-amp alone must then carry 100 mA against its limit of 76 to 77 mA at slow. vout sags while env keeps moving and inp - inn reaches about 0.2 V, where a residual of 1.5 mV cannot be read.
      - the planned offset after en_sw falls cannot be measured in the envelope run

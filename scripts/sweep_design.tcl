@@ -62,7 +62,7 @@ set power_knobs {width}
 set ratio_parameters {leq_idle leq_track fc_idle fc_track}
 
 # Bench sinks of opamp_square for each op-amp knob
-set square_sinks {tail {iamp ib vss 10u} classab {iab ib_ab vss 10u}}
+set square_sinks {tail {iamp ib vss 10u} classab {iab ib_ab vss 6u}}
 
 # Parse a value with an engineering suffix
 proc spice_value {text} {

@@ -1,10 +1,11 @@
 Trim DAC steps at the op-amp input
 
-* set the supply and the 10 uA bias sinks
+* set the supply and the bias sinks
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 iamp ib vss 10u
-iab ib_ab vss 10u
+* The class-AB sink is the bias cell's, 0.6 of the reference.
+iab ib_ab vss 6u
 idac ib_dac vss 10u
 
 * feed env through 50 ohm for vout at 1.5 V
