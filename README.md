@@ -49,7 +49,7 @@ The same `.ci/run` took 19.9 minutes and 105.7 minutes of CPU (user 6288 s plus 
 
 The rising edge's handover and the stop are closed by the dead-time buffer, so the power gates see their supply plus the drop of the switch that is on. At a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, above the 3.3 V rating of the hv gate, which signoff does not check. Into 10 ohm and at 2 MHz, outside the gate-stress row, the excess reached 0.50 V (slow) and 0.40 V (fast) (`doc/datasheet.md`, Gate stress).
 
-Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), a halved diode in the class-AB bias (quiescent current), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. The halved diode also moves the model, because the op-amp's quiescent current is one of its fitted parameters. At the typical corner it raises the fitted op-amp supply at tracking bias from 4.90 to 8.34 mA, and the model's efficiency falls from 67.63 to 64.00% (`doc/model.md`). `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
+Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), the switch of the op-amp's cascode Miller branch drawn at 2 um instead of 20 um (phase margin), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. The Miller switch also moves the model, because the op-amp's loop crossover is one of its fitted parameters. At the typical corner it raises the fitted crossover at quiescent bias from 218 to 679 MHz (`doc/model.md`). It replaces a halved diode in the class-AB bias, which the quiescent row no longer catches at the lower class-AB current that the op-amp now runs at (see the design note on that fault). `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
 
 `signoff/pending` is empty: every row is met and every part of the specification is built.
 

@@ -186,9 +186,16 @@ The drawn op-amp with its replica, and the trim DAC, as the layout script places
 
 ## Gate stress
 
-The dead-time buffer keeps the body diodes of the power stage from conducting, so the power gates see their supply plus the drop of the switch that is on, and no more. The envelope bench reads the four gate voltages of the power devices (gate to source and gate to drain of each) from done to the end of the stop that ends the run, and prints the largest less the corner's supply as gate_excess_v. It must be at most 0.4 V at every corner, and the design target is 0.2 V. In the sign-off run named in the rows above it was 0.16, 0.15 and 0.18 V at typ, slow and fast, set by the NMOS channel's drop at the inductor's valley current (sw at about -0.2 V while gp sits at vdd). The body diode did not conduct on any edge of the measured period.
+The dead-time buffer keeps the body diodes of the power stage from conducting, so the power gates see their supply plus the drop of the switch that is on, and no more. The envelope bench reads the four gate voltages of the power devices (gate to source and gate to drain of each) from done to the end of the stop that ends the run, and prints the largest less the corner's supply as gate_excess_v. It must be at most 0.4 V at every corner into 20 ohm, into 10 ohm and with the 2 MHz envelope, and the design target is 0.2 V. In the sign-off run named in the rows above it was GATE20 V at typ, slow and fast into 20 ohm, GATE10 V into 10 ohm and GATE2M V at 2 MHz. Into 20 ohm it is set by the NMOS channel's drop at the inductor's valley current (sw at about -0.2 V while gp sits at vdd), and into 10 ohm by the same drop at up to 230 mA.
 
-The same bench into 10 ohm and at 2 MHz, which the gate-stress row does not cover, gave 0.50 V (10 ohm, slow) and 0.40 V (2 MHz, fast) at their worst corner in the same run. At 10 ohm the falling edges come at up to 215 mA, above the 130 mA to which the NMOS start is timed, and the body diode conducts for 0.01 to 0.02 ns on each edge. Note that at a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, from gate to source while its switch is on and from gate to drain while it is off, above the 3.3 V rating of the hv gate in the kit's *SG13G2 Process Specification* (sections 2.4 and 2.5).
+The stop bench (`benches/stop.sp`) stops the switcher on its own, with the dead-time buffer, power stage, damper and inductor on transistors and the op-amp replaced by a source behind its largest closed-loop output inductance (22 nH). It stops 3 ns into an NMOS phase and 0.5 ns into a PMOS phase at vout 0.8, 1.2, 1.6 and 2.1 V into 10 and 30 ohm, and at 2.2 V into 10 ohm and 1.5 V into 20 ohm with the source opened at the stop, as at a sleep entry. It prints each case and the worst gate excess, which the row stop_gate_stress holds to 0.4 V: GATESTOP V at typ, slow and fast in the same run. A case fails if the NMOS is still on at its end.
+
+| Stop | What ends the hold | Release current |
+|---|---|---|
+| vout held, any level | the zero-current comparator, with a lead of vout / L from a replica of the NMOS | -6 to +10 mA over the corners and crossings, damped by the snubber |
+| vout left to the load | the backstop, 0.5 us at fast_cold to 1.4 us at slow_hot | under 0.3 mA |
+
+The release currents are from `make crossings` (record in Block benches over corners and crossings). Note that at a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, from gate to source while its switch is on and from gate to drain while it is off, above the 3.3 V rating of the hv gate in the kit's *SG13G2 Process Specification* (sections 2.4 and 2.5).
 
 ## Running the targets
 
