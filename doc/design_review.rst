@@ -186,7 +186,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - The envelope run at fast_cold (ff, 3.6 V, -20 C) stops at its 2.0 V peak into 20 ohm with 0.53 V of gate excess, 4.13 V from the PMOS gate to its drain, against 0.18 V at fast. A stop bench run only at typ, slow and fast would not see it, and the crossings were only required to run to their end.
      - a measured miss of the gate limit can close without being listed
      - The stop bench runs at the crossings as well, and the gate rows are held at every crossing, with their misses listed.
-     - ``make crossings`` runs the stop bench with the other benches, and the crossing record holds its gate_excess_v and the envelope bench's to 0.4 V at every crossing and lists each miss. RUNREF26
+     - ``make crossings`` runs the stop bench with the other benches, and the crossing record holds its gate_excess_v and the envelope bench's to 0.4 V at every crossing and lists each miss. The record of commit a8cb1b7 lists no gate miss: the envelope bench's gate excess is 0.12 to 0.22 V over the eight corners and crossings (0.12 V at fast_cold), and the stop bench's 0.24 to 0.37 V.
    * - 27
      - Slow corner, 20 ohm. en_sw falls at the 2.0 V peak, and the op-amp alone must then carry 100 mA against its limit of 76 to 77 mA at slow. vout sags while env keeps moving and inp - inn reaches about 0.2 V, where a residual of 1.5 mV cannot be read.
      - the planned offset after en_sw falls cannot be measured in the envelope run
@@ -196,4 +196,4 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - The loop bench's smallest margin is 58.8 degrees at slow_bcs (switcher disabled, no load, vout 2.0 V). At typ the class-AB point of 0.6 took the smallest margin from 66.9 to 58.7 degrees, and the same shift leaves about 50.6 degrees at slow_bcs, while the design sweep's opamp_zout gives 54.8 degrees at slow for the point. A copy of commit 4fc1563 with the bias cell's XM3 at 4.8 um gave 49.6 degrees in the idle unloaded cases at slow_bcs, 58.9 at slow and 59.7 at typ.
      - 49.6 degrees at slow_bcs, under the specification's 50
      - The point of 0.6 is kept only with at least 55 degrees in every loop case at every corner and crossing. Otherwise the class-AB current goes to 0.8 times today's (57.9 degrees at slow in the sweep, 0.5 to 0.6 points gained).
-     - The loop bench at each corner and crossing (``make sim BENCH=loop``) gave 49.6 degrees at slow_bcs and 54.7 at fast_hot_low with the Miller capacitor at 4 pF, and at least 59.3 degrees in every case with it at 5 pF, the point kept. The crossing record was not generated again.
+     - The loop bench at each corner and crossing (``make sim BENCH=loop``) gave 49.6 degrees at slow_bcs and 54.7 at fast_hot_low with the Miller capacitor at 4 pF, and at least 59.3 degrees in every case with it at 5 pF, the point kept. The crossing record of commit a8cb1b7 holds every loop case to 55 degrees at every corner and crossing, and its smallest margin is 59.1 degrees at slow_bcs.
