@@ -48,7 +48,7 @@ rbuck lx vout 1.571
 xcout vout 0 cap_cmim w=28.9u l=28.9u m=4
 rload vout 0 {vset/iset}
 
-* Op-amp stand-in, with the largest closed-loop output inductance that opamp_zout gives at typ
+* Op-amp stand-in, 22 nH within the 7 to 29 nH of closed-loop output inductance that opamp_zout gives at typ
 * The hold switch opens at the stop in the cases with vout left to the load, as at a sleep entry.
 vop opsrc 0 {vset}
 lop opsrc opl 22n

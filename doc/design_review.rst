@@ -161,7 +161,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - Any corner, en_sw falling with vout below about 1.8 V. The zero-current comparator trips about 5 mV early to cover the 3 ns of the latch and the NMOS driver, a lead that suits the test envelope's stop at 2.0 V, where the inductor current falls at about 2 V/uH. At a lower vout the current falls more slowly, as vout / L, and the NMOS lets go while current still flows, which the body diode then carries. The sign-off's own waveforms show a release at +3.2 mA at slow into 10 ohm (vout 0.75 V, sw at -0.51 V, 0.50 V of gate excess) and at +5 mA at fast with the 2 MHz envelope (vout 1.14 V, sw at -0.41 V, 0.41 V). A stop at vout 0.83 V into 15 ohm at typ reached 0.98 V another way. en_sw fell 0.5 ns into a short PMOS phase, the comparator, biased only from the start of the hold, took the still-high sw for zero current, and the gn-high condition was already met from the NMOS-heavy cycles before (duty about 0.25). The NMOS let go at 52 mA 2 ns after it came on, and the body diode freewheeled for 29.7 ns with sw down to -0.98 V and gp at vdd. The gate-stress row saw none of this, because the test envelope always stops at its 2.0 V peak.
      - 0.41 to 0.98 V of gate excess and up to 30 ns of body-diode freewheel once a frame, at every stop below the envelope's peak
      - Every stop keeps the gate row's 0.4 V at any output level from 0.8 to 2.1 V, into 10 to 30 ohm, and from either phase. The comparator decides only after it has settled in the hold with the NMOS on, whatever the phase and duty before the stop.
-     - The stop bench (row stop_gate_stress) stops the switcher 3 ns into an NMOS phase and 0.5 ns into a PMOS phase at 0.8, 1.2, 1.6 and 2.1 V into 10 and 30 ohm, and the rows gate_stress_10ohm and gate_stress_2mhz hold the envelope runs at 10 ohm and 2 MHz to 0.4 V. The comparator now counts gn only from the hold's start, a replica of the NMOS gives it a lead of vout / L, and a snubber closes from its decision (the design note on the stop released with current flowing below the 2.0 V stop). RUNREF
+     - The stop bench (row stop_gate_stress) stops the switcher 3 ns into an NMOS phase and 0.5 ns into a PMOS phase at 0.8, 1.2, 1.6 and 2.1 V into 10 and 30 ohm, and the rows gate_stress_10ohm and gate_stress_2mhz hold the envelope runs at 10 ohm and 2 MHz to 0.4 V. The comparator now counts gn only from the hold's start, a replica of the NMOS gives it a lead of vout / L, and a snubber closes from its decision (the design note on the stop released with current flowing below the 2.0 V stop). In the sign-off run of a clean clone of commit 17bfd8e the stop bench gave 0.32, 0.24 and 0.37 V at typ, slow and fast, the 10 ohm runs 0.32, 0.29 and 0.34 V and the 2 MHz runs 0.16, 0.15 and 0.18 V, and the crossing record of commit a8cb1b7 gives the stop bench 0.24 to 0.37 V over the eight corners and crossings.
    * - 22
      - The clean-clone ``.ci/run`` of commit 4fc1563 on the 8-core machine took 42.6 minutes and 244.6 minutes of CPU, up from 205 minutes, and its 74 simulations added up to 241 minutes. The envelope's 15 runs took 122 minutes, the offset bench's 24 runs 61 minutes (put down to a 2 ns step limit, which in fact loosened the step from the 1 ns print step), the model's three corners 44 minutes with its block runs in series and a power fit 40 periods long, and the loop bench with a fault 14 minutes. Limited to two cores, the same commit passed in 147.8 minutes with 278.3 minutes of CPU, and the planned modes and drawn cells add more.
      - on a two-core machine CI runs past its 120-minute limit, so nothing lands
@@ -176,7 +176,7 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - en falling while tracking at vout 2.2 V into 10 ohm (220 mA). The bias collapses and nothing holds vout, so with the NMOS held the current decays with a time constant of about 76 ns (1 uH over 10 + 1.571 + 1.62 ohm) and never crosses zero. The backstop of about 250 ns then lets the NMOS go with current still flowing, which the body diode takes with gp at vdd, and a lead that follows vout / L shrinks as vout collapses. A block deck of the dead-time buffer, power stage, damper and inductor into 10 ohm, with nothing else on vout (1.57 V and 157 mA at typ), released the NMOS 207 ns after en fell with 11.6 mA still flowing. sw fell to -0.68 V, and the gate excess was 0.68, 0.73 and 0.62 V at typ, slow and fast.
      - 0.62 to 0.73 V of gate excess at a stop with vout unsupported
      - The hold lasts until the current has decayed to about 1 mA, the current that the damper takes with sw above -0.4 V (about 0.41 us at the shortest time constant). The stop bench includes stops with vout left to the load alone.
-     - The stop bench's cases at 2.2 V into 10 ohm and 1.5 V into 20 ohm leave vout to the load from the stop on. The comparator's static trip now sits about 2 mA late and its lead vanishes with vout, so it waits, and the backstop, now 0.5 us at fast_cold to 1.4 us at slow_hot, ends the hold with under 0.3 mA flowing (the design note on the stop released with current flowing below the 2.0 V stop). RUNREF24
+     - The stop bench's cases at 2.2 V into 10 ohm and 1.5 V into 20 ohm leave vout to the load from the stop on. The comparator's static trip now sits about 2 mA late and its lead vanishes with vout, so it waits, and the backstop, now 0.5 us at fast_cold to 1.4 us at slow_hot, ends the hold with under 0.3 mA flowing (the design note on the stop released with current flowing below the 2.0 V stop). In the runs that made the crossing record of commit a8cb1b7 those four cases end at the backstop with at most 0.30 mA flowing at every corner and crossing, and the stop bench's worst case there is the NMOS's own drop at about 230 mA at the start of the 2.2 V stop (0.37 V at fast).
    * - 25
      - In the crossing record the envelope runs on nominal devices track with 4.20 mV of input offset at slow_hot (ss, 3.0 V, 85 C, vout 5.72 mV below env), 2.90 mV at fast_hot_low and 2.15 mV at fast_cold, against 0.22, 0.82 and 0.18 mV at typ, slow and fast. Neither a row nor the record's misses holds the figure. opamp_cal's balance point moves as well, to +1.60 to +2.80 mV at slow_hot and -2.78 to -2.98 mV at fast_cold. The trim is not the cause. At slow_hot with the load at 1 Mohm the same deck lands on the same code (29) and tracks with 0.11 mV, and the offset bench there trims to 0.70 mV on nominal devices and to 0.18 and 0.34 mV at mismatch samples 1 and 4. The error comes with the load current that the op-amp carries while the switcher runs, against the op-amp's DC gain at that crossing.
      - 4.2 mV of offset while tracking into 20 ohm at slow_hot on nominal devices, over the specification's 1.5 mV inside the specified range

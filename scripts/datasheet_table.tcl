@@ -17,6 +17,7 @@ set sources {
     logic     "Icarus"
     flow      "OpenROAD"
     trim_range "extracted layout"
+    stop      "transistors, switcher from its schematics, op-amp stand-in"
 }
 
 # Turn a TOML value into a Tcl value

@@ -19,35 +19,40 @@ The dead-time buffer keeps the body diodes of the power stage out of conduction,
 
 ## Results
 
-The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run that `.ci/run` made in a clean clone of commit 6f3d1ba on the 8-core machine, with an empty HOME and nothing else running (`signoff run signoff/cavity_tracker.toml`, then `signoff/opamp_core.toml` for the drawn cells). Both configurations ended SIGNOFF PASS. The commits after it change documents, and the datasheet's table generator, which now reads the project's own rows too, with its tests (the project's tests then gave 434 passed, 0 failed). Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
+The op-amp and trim DAC are drawn and simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Every figure below comes from the sign-off run that `.ci/run` made in a clean clone of commit 17bfd8e on the 8-core machine, with an empty HOME and nothing else running (`signoff run signoff/cavity_tracker.toml`, then `signoff/opamp_core.toml` for the drawn cells). Both configurations ended SIGNOFF PASS, and the project's tests gave 452 passed, 0 failed. The commits after it change documents, comments and the datasheet table's name for the stop bench's netlists. Rows are judged at the corners of the locked limits: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch runs use fixed seeds.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Efficiency, 1 MHz envelope into 20 ohm (%) | at least 55 | 67.9 | 70.4 | 64.7 | extracted op-amp | met |
-| RMS tracking error (mV) | at most 50 | 24.5 | 20.8 | 29.7 | extracted op-amp | met |
-| Offset after calibration, worst of 8 mismatch samples (mV) | at most 1.5 | 0.95 | 0.82 | 0.65 | extracted op-amp | met |
-| Offset before trim, worst of 8 mismatch samples (mV) | printed | 5.78 | 5.41 | 6.50 | extracted op-amp | printed |
+| Efficiency, 1 MHz envelope into 20 ohm (%) | at least 55 | 68.7 | 71.1 | 65.4 | extracted op-amp | met |
+| RMS tracking error (mV) | at most 50 | 27.6 | 23.7 | 33.3 | extracted op-amp | met |
+| Offset after calibration, worst of 8 mismatch samples (mV) | at most 1.5 | 0.51 | 0.34 | 0.49 | extracted op-amp | met |
+| Offset before trim, worst of 8 mismatch samples (mV) | printed | 6.15 | 5.77 | 6.78 | extracted op-amp | printed |
 | Calibration time (4 MHz cycles) | at most 64 | 26 | 26 | 26 | extracted op-amp | met |
-| Input noise at 1 MHz, worse bias level (nV/rtHz, .noise estimate) | at most 25 | 9.8 | 9.2 | 10.5 | extracted op-amp | met |
-| Phase margin, worst of 33 cases (deg) | at least 50 | 66.9 | 67.7 | 66.1 | extracted op-amp | met |
-| Quiescent current (mA) | at most 3 | 2.38 | | | extracted op-amp | met |
-| Switcher share of load power, nominal and worst of 2 mismatch samples (%) | at least 50 | 96.2, 95.5 | 95.3, 94.8 | 96.3, 96.0 | extracted op-amp | met |
-| Efficiency into 10 ohm (%) | at least 50 | 66.3 | 65.7 | 65.4 | extracted op-amp | stretch, met |
-| Tracking error, 2 MHz envelope (mV) | at most 50 | 24.9 | 21.2 | 30.3 | extracted op-amp | stretch, met |
-| Trim range at the op-amp input, smaller side and bias level (mV) | at least 20 | 23.1 | 21.4 | 25.5 | drawn op-amp and trim DAC alone | met |
+| Input noise at 1 MHz, worse bias level (nV/rtHz, .noise estimate) | at most 25 | 9.7 | 9.1 | 10.4 | extracted op-amp | met |
+| Phase margin, worst of 33 cases (deg) | at least 50 | 64.3 | 64.9 | 63.5 | extracted op-amp | met |
+| Quiescent current (mA) | at most 3 | 1.94 | | | extracted op-amp | met |
+| Switcher share of load power, nominal and worst of 2 mismatch samples (%) | at least 50 | 95.7, 95.4 | 95.1, 94.8 | 96.1, 95.7 | extracted op-amp | met |
+| Efficiency into 10 ohm (%) | at least 50 | 66.8 | 65.7 | 65.9 | extracted op-amp | stretch, met |
+| Tracking error, 2 MHz envelope (mV) | at most 50 | 28.3 | 23.9 | 34.0 | extracted op-amp | stretch, met |
+| Trim range at the op-amp input, smaller side and bias level (mV) | at least 20 | 23.1 | 21.4 | 25.4 | drawn op-amp and trim DAC alone | met |
 | Calibration logic bench cases, failures, unknown outputs | 200, 0, 0 | 301, 0, 0 | | | Icarus | met |
 | Logic routing violations, slack slow and fast (ns) | 0, 0, 0 | 0, 0.853, 0.065 | | | OpenROAD | met |
 | Op-amp and trim DAC DRC errors, LVS | 0, match | 0, match | | | Magic, netgen, KLayout | met |
-| Averaged model against transistors, efficiency (points) | at most 3 | 0.20 | 0.06 | 0.29 | model fitted from block runs, transistors with the op-amp extracted | met |
+| Averaged model against transistors, efficiency (points) | at most 3 | 0.19 | 0.33 | 0.18 | model fitted from block runs, transistors with the op-amp extracted | met |
 | Largest power-gate voltage less the corner's vdd, done to the end of the stop (V) | at most 0.4 (the project's own) | 0.16 | 0.15 | 0.18 | extracted op-amp | met |
+| The same into 10 ohm (V) | at most 0.4 (the project's own) | 0.32 | 0.29 | 0.34 | extracted op-amp | met |
+| The same with the 2 MHz envelope (V) | at most 0.4 (the project's own) | 0.16 | 0.15 | 0.18 | extracted op-amp | met |
+| Largest power-gate voltage less vdd over the stop bench's 20 stops (V) | at most 0.4 (the project's own) | 0.32 | 0.24 | 0.37 | switcher schematics, op-amp stand-in | met |
 
-The offset rows give the worst sample at each corner. The switching frequency is 26 to 27 MHz in the 20 ohm runs, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. The body diode conducts on no edge of the measured period in the 20 ohm runs, the mismatch samples included, and the PMOS draws 0.013 to 0.034 nC beyond the inductor current on each rising edge. The tracking error is at most 30.3 mV at any corner, against a design target of 40 mV. Efficiency and tracking are measured over one period of the envelope, with the inductor's energy gain over the period taken out of the supply power (see the design note on the window). Before the sine the output error and the op-amp's input offset are averaged over whole switching cycles. In the nominal 20 ohm runs they read -1.09, -1.69 and +0.02 mV of output error and 0.47, 0.64 and 0.02 mV of input offset at typ, slow and fast.
+The offset rows give the worst sample at each corner. The switching frequency is 26 to 28 MHz in the 20 ohm runs, calibration ends after 26 clock cycles, and the trim code lands at 31 in the nominal envelope runs. The body diode conducts on no edge of the measured period in the 20 ohm runs, the mismatch samples included, and the PMOS draws 0.014 to 0.035 nC beyond the inductor current on each rising edge. The tracking error is at most 34.0 mV at any corner, against a design target of 40 mV. Efficiency and tracking are measured over one period of the envelope, with the inductor's energy gain over the period taken out of the supply power (see the design note on the window). Before the sine the output error and the op-amp's input offset are averaged over whole switching cycles. In the nominal 20 ohm runs they read +0.16, -0.32 and +1.00 mV of output error and 0.14, 0.03 and 0.50 mV of input offset at typ, slow and fast.
 
-The averaged model, fitted from block runs at each corner, gave 67.69, 70.47 and 64.37% on the test envelope at typ, slow and fast, against 67.89, 70.41 and 64.66% from the transistor run inside the same bench, so it agreed within 0.3 points against the specification's 3. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet. `doc/losses.md` divides the loss at each corner among the inductor, the switches, the gate drive, the op-amp, the bias and the rest, and holds the model's sweep of the op-amp's tracking currents, the switch width and the hysteresis band, which found no point that reaches 71% at typ and 69% at every corner with at most 40 mV of tracking error.
+The op-amp's class-AB current is 0.6 of its reference, the point of the model's design sweep, which raised the efficiency from 67.89, 70.41 and 64.66% in the sign-off run of 6f3d1ba to 68.66, 71.15 and 65.43% at typ, slow and fast (0.74 to 0.83 points over the run of 9db104d, against a target of one point at every corner, which is not met), and lowered the quiescent current from 2.38 to 1.94 mA. Its Miller capacitor grew from 4 to 5 pF to keep 55 degrees in the idle loop cases at every crossing.
 
-The same `.ci/run` took 19.9 minutes and 105.7 minutes of CPU (user 6288 s plus sys 55 s, from `/usr/bin/time -v`), within the project's budget of 170 minutes on this machine, which lets a two-core machine finish inside CI's 120-minute limit. signoff ran up to eight simulations at a time on the 8 cores, and the one-minute load average, sampled every 20 s, was 5.4 on average and 8.2 at most. Its 74 simulations took 101.2 minutes, each timed from its deck to the last write of its log, the faults' runs included: 15 envelope runs 59.6 minutes, 24 offset runs 15.0, the model's three corners 18.4, the loop bench and the divider fault 6.2, and the rest 2.0. The run of 4fc1563 had taken 244.6 minutes of CPU and 241 minutes of simulation. The design note on the sign-off run time lists what changed.
+The averaged model, fitted from block runs at each corner, gave 68.86, 71.48 and 65.61% on the test envelope at typ, slow and fast, against 68.66, 71.15 and 65.43% from the transistor run inside the same bench, so it agreed within 0.4 points against the specification's 3. Its fit, equations and limits are in `doc/model.md`, and its efficiency sweep over load and output level in `doc/sweep_eff.md` and the datasheet. `doc/losses.md` divides the loss at each corner among the inductor, the switches, the gate drive, the op-amp, the bias and the rest, and holds the model's sweep of the op-amp's tracking currents, the switch width and the hysteresis band, which found no point that reaches 71% at typ and 69% at every corner with at most 40 mV of tracking error.
 
-The rising edge's handover and the stop are closed by the dead-time buffer, so the power gates see their supply plus the drop of the switch that is on. At a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, above the 3.3 V rating of the hv gate, which signoff does not check. Into 10 ohm and at 2 MHz, outside the gate-stress row, the excess reached 0.50 V (slow) and 0.40 V (fast) (`doc/datasheet.md`, Gate stress).
+The same `.ci/run` took 17.6 minutes and 105.6 minutes of CPU (user 6286 s plus sys 48 s, from `/usr/bin/time -v`), within the project's budget of 170 minutes on this machine, which lets a two-core machine finish inside CI's 120-minute limit. signoff ran up to eight simulations at a time on the 8 cores, and the one-minute load average, sampled every 20 s, was 5.9 on average and 8.2 at most. Its 79 simulations took 102.1 minutes, each timed from its deck to the last write of its log, the faults' runs included: 15 envelope runs 54.3 minutes, 24 offset runs 14.3, the model's 21 block, model and transistor runs at three corners 17.2, the loop bench with its two faults 7.6 (9 runs), the stop bench 7.2 (3 runs), and noise, quiescent and trim range 1.5. The run of 6f3d1ba had taken 105.7 minutes of CPU and the run of 4fc1563 244.6 minutes. The design note on the sign-off run time lists what changed.
+
+The rising edge's handover and the stop are closed by the dead-time buffer, so the power gates see their supply plus the drop of the switch that is on. At a 3.6 V supply every power gate still sees the whole supply across its oxide for nearly all of each period, above the 3.3 V rating of the hv gate, which signoff does not check. Into 10 ohm and at 2 MHz the excess is at most 0.34 V, and over the stop bench's 20 stops at most 0.37 V (`doc/datasheet.md`, Gate stress).
 
 Four planted faults check that the sign-off run catches a slip of a designer: the output divider's speed-up capacitor returned to vss (phase margin), the switch of the op-amp's cascode Miller branch drawn at 2 um instead of 20 um (phase margin), an inverted decision in the search (logic bench) and a layout script that drops the gate contacts of single-finger units (LVS of the drawn cells). The sign-off run above caught all four. The Miller switch also moves the model, because the op-amp's loop crossover is one of its fitted parameters. At the typical corner it raises the fitted crossover at quiescent bias from 218 to 679 MHz (`doc/model.md`). It replaces a halved diode in the class-AB bias, which the quiescent row no longer catches at the lower class-AB current that the op-amp now runs at (see the design note on that fault). `doc/opamp_bias.md` gives the bias levels tried for tracking, `doc/layout.md` the drawn cells, `doc/block_benches.md` and `doc/crossings.md` the block benches at the corners and at five crossings of process, supply, temperature and passives, `doc/design_review.rst` the review findings, and `doc/notes/` one note for each design failure met.
 

@@ -67,28 +67,28 @@ A missing corner, a log without one of the figures, a figure that is not a numbe
 
 ## Results
 
-The table below was written by `scripts/losses.tcl` from the envelope logs at typ, slow and fast of the sign-off run that `.ci/run` made in a clean clone of commit 6f3d1ba on the 8-core machine, with an empty HOME and nothing else running. The losses are taken over the bench's one-period window of 8.6 to 9.6 us.
+The table below was written by `scripts/losses.tcl` from the envelope logs at typ, slow and fast of the sign-off run that `.ci/run` made in a clean clone of commit 17bfd8e on the 8-core machine, with an empty HOME and nothing else running. The losses are taken over the bench's one-period window of 8.6 to 9.6 us.
 
 The op-amp's quiescent and ripple losses together are the largest share at every corner, ahead of the switch conduction and the inductor's resistance, and the gate drive follows the supply from slow to fast. The body diode conducts on no edge of the window.
 
 <!-- losses begin -->
 
-Figures from the sign-off run that .ci/run made in a clean clone of commit 6f3d1ba on the 8-core machine, with an empty HOME and nothing else running, written by scripts/losses.tcl from build/signoff/cavity_tracker/spec/envelope/typ/run.log, build/signoff/cavity_tracker/spec/envelope/slow/run.log, build/signoff/cavity_tracker/spec/envelope/fast/run.log.
+Figures from the sign-off run that .ci/run made in a clean clone of commit 17bfd8e on the 8-core machine, with an empty HOME and nothing else running, written by scripts/losses.tcl from build/signoff/cavity_tracker/spec/envelope/typ/run.log, build/signoff/cavity_tracker/spec/envelope/slow/run.log, build/signoff/cavity_tracker/spec/envelope/fast/run.log.
 
 | Loss (mW) | typ | slow | fast |
 |---|---|---|---|
-| Inductor resistance | 8.61 | 8.43 | 8.65 |
-| Switch conduction | 13.40 | 13.99 | 14.25 |
-| Gate drive | 4.36 | 2.90 | 5.79 |
+| Inductor resistance | 8.55 | 8.40 | 8.63 |
+| Switch conduction | 13.38 | 13.93 | 14.24 |
+| Gate drive | 4.24 | 2.90 | 5.79 |
 | Body diode | 0.00 | 0.00 | 0.00 |
-| Op-amp quiescent | 16.45 | 13.35 | 19.89 |
-| Op-amp ripple current | 6.67 | 5.70 | 8.17 |
-| Bias | 0.20 | 0.18 | 0.22 |
-| Rest | 5.88 | 4.81 | 7.19 |
-| Energy gained by the inductor | 1.04 | 0.23 | 0.92 |
-| Sum | 56.60 | 49.59 | 65.09 |
-| Supply less load | 56.45 | 49.50 | 64.94 |
-| Sum against supply less load (%) | 0.27 | 0.18 | 0.23 |
+| Op-amp quiescent | 14.55 | 11.41 | 18.14 |
+| Op-amp ripple current | 6.85 | 6.05 | 7.99 |
+| Bias | 0.19 | 0.17 | 0.20 |
+| Rest | 5.80 | 4.71 | 6.98 |
+| Energy gained by the inductor | 1.78 | -0.51 | 0.57 |
+| Sum | 55.33 | 47.06 | 62.55 |
+| Supply less load | 55.35 | 47.05 | 62.56 |
+| Sum against supply less load (%) | -0.04 | 0.01 | -0.01 |
 
 <!-- losses end -->
 
@@ -96,7 +96,7 @@ Figures from the sign-off run that .ci/run made in a clean clone of commit 6f3d1
 
 Against the sign-off run of f38d582, the closed-loop handover removed the body diode from both edges. The efficiency on the test envelope went from 68.04, 70.05 and 65.88% to 67.83, 70.37 and 64.69% at typ, slow and fast in the sign-off run of 9db104d, against targets of 71% at typ and 69% at every corner, which are not met. The fast corner lost most. The tracking error in the same run was 24.8, 20.9 and 29.7 mV, within the 40 mV target.
 
-The design sweep below found no point of the op-amp's tracking currents, the switch width and the hysteresis band that reaches the targets within 40 mV of tracking error. Its best point with today's tail, a class-AB current of 0.6, was run on transistors at typ and gave 68.86% against 68.28% on the schematics (both before the efficiency figure took out the inductor's energy gain), and was taken back because the quiescent row then no longer catches the planted bias-diode fault (see the design note on that fault). No other point was run on transistors, and no circuit size of the sweep was changed.
+The design sweep below found no point of the op-amp's tracking currents, the switch width and the hysteresis band that reaches the targets within 40 mV of tracking error. Its best point with today's tail, a class-AB current of 0.6, is now built (the bias cell's XM3 at 4.8 um, with the op-amp's Miller capacitor C1 at 5 pF for the idle margin). In the sign-off run of 17bfd8e the efficiency was 68.66, 71.15 and 65.43% at typ, slow and fast, against 67.83, 70.37 and 64.69% in the run of 9db104d and 67.89, 70.41 and 64.66% in the run of 6f3d1ba, so the point gained 0.74 to 0.83 points, short of the one point at every corner that the model's 1.1 points promised. The tracking error rose to 27.6, 23.7 and 33.3 mV, within the 40 mV target. No other point of the sweep was built, and the sweep's tables below are those of its run on f38d582, before the point was taken.
 
 <!-- sweep begin -->
 ## Design point

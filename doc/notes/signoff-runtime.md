@@ -27,3 +27,5 @@ The clean-clone `.ci/run` of 6f3d1ba (empty HOME, ../shared beside it, nothing e
 An earlier clean-clone run of 205ed0a was stopped once its hung envelope run was found (see the note on the envelope run that hung), so its times are not used here.
 
 Not taken: a looser charge tolerance in the offset bench, which stopped a sample (note on the offset bench run time), and a shorter stop at the envelope's end, which costs about 12 s of a run at typ.
+
+The stop bench, the new op-amp fault on the loop bench and the longer switcher netlist came next, and the clean-clone `.ci/run` of 17bfd8e took 105.6 minutes of CPU, with 79 simulations adding up to 102.1 minutes. The stop bench's three runs took 7.2 minutes and the Miller-switch fault's loop runs 2.3 minutes, while the envelope runs took 5.3 minutes less than in the run of 6f3d1ba, at a one-minute load average of 5.9 against 5.4.
