@@ -45,3 +45,9 @@ With the snubber the stop bench (`make sim BENCH=stop`, runs of the working tree
 | 0.317 | 0.242 | 0.373 | 0.355 | 0.306 | 0.322 | 0.242 | 0.373 |
 
 The worst case at fast and fast_wcs is the NMOS's own drop at the start of the 2.2 V stop into 10 ohm (sw at -0.37 V with about 230 mA), not the release. At slow_hot it is the late release at 1.6 V into 10 ohm (-5.8 mA).
+
+## Costs
+
+The replica's path from sw through R1, R1B and RV to vout carries about 86 uA while the PMOS is on, and the replica draws about 88 uA from vout while the NMOS is on. In deadtime_idle at typ the supply current with in high rose from 88.8 to 164.7 uA (crossing record of commit a8cb1b7 against the one before it). Against about 120 mW of load power on the test envelope the path costs about 0.14 mW, some 0.06 points of efficiency. The same bench's disabled current, read 20 to 65 ns after en falls, rose from 119.5 to 326.6 uA, because that window now lies inside the hold, where the zero-current comparator draws its bias. The quiescent row, read long after the stop, gave 1.94 mA in the sign-off run of 17bfd8e.
+
+The snubber's devices raise the damper's off-state capacitance on sw from 43 to 110 fF, and its leakage out of vout with sw below vss from 7 to 191 uA and with sw at vdd + 0.5 V from 51 to 163 uA (damper_on at typ in the same record). sw goes there only while a body diode conducts, which the envelope runs show on no edge into 20 ohm. The snubber's NMOS gate returns to the damper's node low, which follows x rather than the snubber's own node xs. A netlist copy with a low node of its own for xs gave 76 uA below vss in damper_on at typ. It is left for the next revision of the damper.
