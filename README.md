@@ -4,7 +4,7 @@ cavity-tracker is a hybrid envelope-tracking supply modulator for the cellular p
 
 A two-stage Miller op-amp with a class-AB output sets the output voltage and supplies the fast current. A 1/100 replica of its output stage senses that current, and a hysteretic comparator, a dead-time buffer and a PMOS/NMOS power stage turn it into a switched current through an external 1 uH inductor, with no clock. The switching path carries most of the load power, so the op-amp only handles the ripple. The op-amp has two bias levels: a quiescent bias while the switcher is disabled, and a tracking bias with three times the tail, class-AB and trim DAC currents while it runs, which halves the op-amp's output impedance and so the ripple. At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC, with the op-amp's inputs shorted and the switcher off, at the bias that tracking will use. While the switcher is disabled a damper of about 450 ohm joins sw to vout, so the idle inductor cannot ring with the switch node.
 
-The dead-time buffer keeps the body diodes of the power stage out of conduction, so no power gate sees more than its supply by a few tenths of a volt. On a rising edge the PMOS turn-on runs through a current-starved stage whose control voltage a sampling loop trims edge by edge, from whether the NMOS gate had left before the PMOS gate arrived, and it settles with a few tens of picoseconds of overlap. While the switcher is disabled, a replica of that stage presets the control voltage near where the loop settles, so the loop starts settled on the first edge. On a falling edge the NMOS starts from the first stage of the PMOS driver. When the switcher stops, the PMOS turns off and the NMOS is held on until a comparator on sw sees the inductor current reach zero. A replica of the NMOS, fed from vout, gives the comparator a lead that follows the current's slope vout / L, so the NMOS lets go within a few milliamperes of zero at every output level. A timer of about 0.8 us ends a hold in which the current never reverses, as when vout is left to the load. A snubber of about 150 ohm joins sw to vout from the comparator's decision until the timer runs out, and the damper closes once the NMOS has let go.
+The dead-time buffer keeps the body diodes of the power stage out of conduction, so no power gate sees more than its supply by a few tenths of a volt. On a rising edge the PMOS turn-on runs through a current-starved stage whose control voltage a sampling loop trims edge by edge, from whether the NMOS gate had left before the PMOS gate arrived, and it settles with a few tens of picoseconds of overlap. While the switcher is disabled, a replica of that stage presets the control voltage near where the loop settles, so the loop starts settled on the first edge. On a falling edge the NMOS starts from the first stage of the PMOS driver. When the switcher stops, the PMOS turns off and the NMOS is held on until a comparator on sw sees the inductor current reach zero. A replica of the NMOS, fed from vout, gives the comparator a lead that follows the current's slope vout / L, so the NMOS lets go within about 10 mA of zero at every output level and corner. A timer of about 0.8 us ends a hold in which the current never reverses, as when vout is left to the load. A snubber of about 150 ohm joins sw to vout from the comparator's decision until the timer runs out, and the damper closes once the NMOS has let go.
 
 ```
             env ──► feedback ──► opamp (2-stage Miller, class AB) ─────────────┬──► vout ── 5 pF MIM, PA (R_L)
