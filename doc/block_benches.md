@@ -1,6 +1,6 @@
 # Block benches at the typical corner
 
-Each leaf cell has a short bench in `benches/blocks/` that answers one question of the design review and carries no row of the specification. Every figure below was printed at the typical corner (tt, 3.3 V, 27 C) by `make sim BENCH=NAME CORNER=typ` on the schematics, in the runs that Block benches over corners and crossings tabulates for this revision. That record gives the same benches at the slow and fast corners and at the five crossings, with the limit or design target that each figure is held to.
+Each leaf cell has a short bench in `benches/blocks/` that answers one question of the design review and carries no row of the specification. Every figure below was printed at the typical corner (tt, 3.3 V, 27 C) by `make sim BENCH=NAME CORNER=typ` on the schematics, in the revision for which its section was written, and several sections predate later changes of their cells. The typ column of Block benches over corners and crossings holds the current figures of every bench (`make crossings` on commit 18e037c), with the slow and fast corners, the five crossings and the limit or design target that each figure is held to.
 
 You can rerun any bench on its own, for example `make sim BENCH=opamp_zout CORNER=typ BUILD=build/mine`.
 
