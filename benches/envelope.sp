@@ -105,6 +105,7 @@ delete all
 option reltol=1e-4
 resume
 
+let code_at = 9u
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/envelope.ctl
 source $ROOT/benches/measure/losses.ctl

@@ -1,13 +1,17 @@
-* trim code at 9 us
+* trim code at the time the deck sets
 
 .control
+* Take the time of the read, which the deck sets as code_at
+let read_at = 0
+let read_at = code_at
+if read_at < 1n
+  echo "error: the deck sets no time for the trim code"
+  quit 1
+end
+
 let vhalf = v(digs)[length(v(digs)) - 1] / 2
-meas tran c0 find v(xdut.code0) at=9u
-meas tran c1 find v(xdut.code1) at=9u
-meas tran c2 find v(xdut.code2) at=9u
-meas tran c3 find v(xdut.code3) at=9u
-meas tran c4 find v(xdut.code4) at=9u
-meas tran c5 find v(xdut.code5) at=9u
-let trim_code = (c0 gt vhalf) + 2 * (c1 gt vhalf) + 4 * (c2 gt vhalf) + 8 * (c3 gt vhalf) + 16 * (c4 gt vhalf) + 32 * (c5 gt vhalf)
+let code_wave = (v(xdut.code0) gt vhalf) + 2 * (v(xdut.code1) gt vhalf) + 4 * (v(xdut.code2) gt vhalf)
++ + 8 * (v(xdut.code3) gt vhalf) + 16 * (v(xdut.code4) gt vhalf) + 32 * (v(xdut.code5) gt vhalf)
+meas tran trim_code find code_wave at=$&read_at
 .endc
 .end

@@ -69,6 +69,7 @@ vinp inp inn 0.8m
 run
 set edge_inputs_given
 let edge_p_ids = i(vpid)
+let code_at = 9u
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/envelope.ctl
 .endc
