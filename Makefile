@@ -64,20 +64,27 @@ sim: logic
 	cd $$run && ngspice -b deck.sp > run.log 2>&1; status=$$?; \
 	grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status
 
-# Every block bench, the loop, noise, stop and envelope benches at the sign-off corners and the crossings
+# Every block bench, the loop, noise, stop, envelope and offset benches at the sign-off corners and the crossings
+# The offset bench also runs 8 mismatch samples at each of them.
 # JOBS=8 runs eight benches at a time; the envelope runs take about six minutes each.
 CROSSINGS := typ slow fast slow_hot fast_hot_low fast_cold slow_bcs fast_wcs
-CROSSING_BENCHES := $(BLOCK_BENCHES) loop noise stop envelope
+CROSSING_BENCHES := $(BLOCK_BENCHES) loop noise stop envelope offset
+CROSSING_SAMPLED := offset
+CROSSING_SEEDS := 1 2 3 4 5 6 7 8
 JOBS ?= 1
-CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing.$(corner).$(bench)))
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing.$(corner).$(bench))) \
+  $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_SAMPLED),$(foreach seed,$(CROSSING_SEEDS),crossing.$(corner).$(bench).$(seed))))
 
 crossings: netlist logic
 	@$(MAKE) --no-print-directory -k -j$(JOBS) $(CROSSING_RUNS); \
-	tclsh scripts/crossings.tcl $(BUILD)/runs doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+	tclsh scripts/crossings.tcl $(BUILD)/runs doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)" \
+	  "$(CROSSING_SAMPLED)" "$(CROSSING_SEEDS)"
 
+# One crossing run, crossing.CORNER.BENCH or crossing.CORNER.BENCH.SEED
 crossing.%:
-	@$(MAKE) --no-print-directory sim CORNER=$(word 2,$(subst ., ,$@)) BENCH=$(word 3,$(subst ., ,$@)) > /dev/null 2>&1 \
-	  || echo "$(word 3,$(subst ., ,$@)) at $(word 2,$(subst ., ,$@)) failed"
+	@$(MAKE) --no-print-directory sim CORNER=$(word 2,$(subst ., ,$@)) BENCH=$(word 3,$(subst ., ,$@)) \
+	  $(if $(word 4,$(subst ., ,$@)),SEED=$(word 4,$(subst ., ,$@))) > /dev/null 2>&1 \
+	  || echo "$(word 3,$(subst ., ,$@)) at $(word 2,$(subst ., ,$@))$(if $(word 4,$(subst ., ,$@)), seed $(word 4,$(subst ., ,$@))) failed"
 
 # Envelope bench at typical
 # The cells' source is taken from the sim recipe's own "extracted CELL" lines, so that both always agree.

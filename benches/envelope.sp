@@ -1,9 +1,11 @@
 envelope tracking bench
 
 .param rload=20 fenv=1e6
-.param sine_stop={8.6u + 1/fenv}
+.param sine_start=15.1u
+.param sine_stop={sine_start + 0.25u + 1/fenv}
 .csparam load_ohm={rload}
 .csparam vdd_corner={vdd}
+.csparam sine_start={sine_start}
 .csparam window_start={sine_stop - 1/fenv}
 .csparam window_stop={sine_stop}
 .model cal_sar_cosim d_cosim simulation="ivlng" delay=0.5n sim_args=["$ROOT/build/cal_sar.vvp"]
@@ -25,9 +27,9 @@ rrst rsts rst_n 50
 ven ens 0 pwl(0 0 1u {vdig} {sine_stop} {vdig} {sine_stop + 1n} 0)
 ren ens en_sw 50
 
-* Envelope, sine from 8.35 us, measured over one period from 8.6 us
+* Envelope, sine from 15.1 us, measured over one period from 15.35 us
 * The mean is written as a number, because a .param mean stopped the slow 10 ohm run.
-venv envs 0 sin(1.5 0.5 {fenv} 8.35u)
+venv envs 0 sin(1.5 0.5 {fenv} {sine_start})
 renv envs env 50
 
 xdut vdd 0 vdig iref clk rst_n en_sw env vout sw done cavity_tracker
@@ -64,14 +66,13 @@ rload vout 0 {rload}
 .control
 set num_threads=1
 
-* Tighten the step control for the search and the stop
-* The comparator's slow decisions in the search, and the zero-current comparator's crossing at 3 mV/ns
-* in the stop, stopped some runs at reltol 1e-3 with "timestep too small". At 1e-4 the search takes
-* about 25 s longer at typ, and the stop little longer.
+* Tighten the step control for the searches and the stop
+* The comparator's slow decisions in the searches, and the zero-current comparator's crossing at 3 mV/ns
+* in the stop, stopped some runs at reltol 1e-3 with "timestep too small".
 * A resume after a failed run starts it again, and the co-simulated logic then hangs, so each phase
 * checks that the run reached its end first.
 let search_from = 1.45u
-let search_to = 7.95u
+let search_to = 14.7u
 let stop_from = window_stop - 10n
 
 stop when time > $&search_from
@@ -105,7 +106,9 @@ delete all
 option reltol=1e-4
 resume
 
-let code_at = 9u
+* Read the trim code inside the window
+* The fall of en_sw at the window's end loads the quiescent bias's code, so the read must come before it.
+let code_at = window_start + 0.4u
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/envelope.ctl
 source $ROOT/benches/measure/losses.ctl

@@ -86,7 +86,7 @@ The first circuit worked at every corner but missed the tracking row, and its lo
      - An 8 mV offset trimmed at one bias leaves about 1.8 mV at the other, and a rise of en_sw after done would run the switcher on a code found at the other bias.
      - breaks the trim range, risks offset
      - The DAC cells step with the tail, and cal_sar registers en_sw as boost, changes it only between searches, searches at the bias that tracking uses, and searches again before it raises sw_en when en_sw rises after done.
-     - logic bench (301 cases, 0 failures, 0 unknown outputs, with en_sw high from reset, rising after done, falling while tracking and toggling during a search); the envelope bench's offset_tracking_mv gave 0.08 to 1.15 mV over the nominal and mismatch runs of the sign-off run.
+     - Since finding 29 the logic searches at both bias levels and keeps a code for each. The logic bench covers both searches, en_sw rising after done, falling while tracking and toggling during the searches.
    * - 13
      - ff, 3.6 V, vout 0.7 V. The op-amp current must ramp at up to 2.9 mA/ns, so the output gates must move at 70 to 140 V/us, and a slewing first stage falls about 13 mA behind the inductor.
      - risk to tracking
@@ -141,7 +141,7 @@ With every row of the specification met and both sign-off configurations passing
      - Any corner with an untrimmed offset near 6 mV, a search at tracking bias, then en_sw falling. The DAC current steps three times with the tail (finding 12) but gm1 only about 2.1 times, so one code's weight at the input differs by about 1.4 times between the bias levels, and the code found at tracking bias leaves about 1.7 mV at quiescent bias, over the specification's 1.5 mV.
      - offset over the specification's limit after a bias change
      - The trim DAC's reference steps with gm1 instead of the tail current, so one code holds within 5% at both bias levels at every corner.
-     - not built yet. It is to be covered by the envelope bench's offset at quiescent bias after en_sw falls, at every corner and mismatch sample.
+     - Built otherwise, as finding 29 gives. The offset bench reads the offset at both bias levels at every corner and mismatch sample, and its quiescent read after en_sw falls has a row of the project's own (offset_bias_change).
 
 Review of the built handover and stop
 -------------------------------------
@@ -191,9 +191,14 @@ The circuit with the closed-loop handover and the stop in the NMOS phase was the
      - Slow corner, 20 ohm. en_sw falls at the 2.0 V peak, and the op-amp alone must then carry 100 mA against its limit of 76 to 77 mA at slow. vout sags while env keeps moving and inp - inn reaches about 0.2 V, where a residual of 1.5 mV cannot be read.
      - the planned offset after en_sw falls cannot be measured in the envelope run
      - The offset bench, unloaded and with env at DC, holds en_sw high from reset and lowers it before done. The bias changes only between searches, so the search runs at tracking bias and the offset is read after it at quiescent bias, with the switcher never started. The offset row then reads the offset after a bias change, and the envelope bench drops the figure.
-     - Still to come. The offset bench holding en_sw high from reset and lowering it before done. It is not built yet.
+     - The offset bench holds en_sw high from before reset, lowers it after done and raises it again, and offset_mv is the worst of the reads at tracking bias, at quiescent bias and at tracking bias again.
    * - 28
      - The loop bench's smallest margin is 58.8 degrees at slow_bcs (switcher disabled, no load, vout 2.0 V). At typ the class-AB point of 0.6 took the smallest margin from 66.9 to 58.7 degrees, and the same shift leaves about 50.6 degrees at slow_bcs, while the design sweep's opamp_zout gives 54.8 degrees at slow for the point. A copy of commit 4fc1563 with the bias cell's XM3 at 4.8 um gave 49.6 degrees in the idle unloaded cases at slow_bcs, 58.9 at slow and 59.7 at typ.
      - 49.6 degrees at slow_bcs, under the specification's 50
      - The point of 0.6 is kept only with at least 55 degrees in every loop case at every corner and crossing. Otherwise the class-AB current goes to 0.8 times today's (57.9 degrees at slow in the sweep, 0.5 to 0.6 points gained).
      - The loop bench at each corner and crossing (``make sim BENCH=loop``) gave 49.6 degrees at slow_bcs and 54.7 at fast_hot_low with the Miller capacitor at 4 pF, and at least 59.3 degrees in every case with it at 5 pF, the point kept. The crossing record of commit a8cb1b7 holds every loop case to 55 degrees at every corner and crossing, and its smallest margin is 59.1 degrees at slow_bcs.
+   * - 29
+     - ss, 3.0 V, 85 C. The code found at tracking bias left up to 2.29 mV at quiescent bias after en_sw fell.
+     - offset over the specification's 1.5 mV
+     - A search and a code at each bias level.
+     - offset bench and crossing record

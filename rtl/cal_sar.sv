@@ -19,6 +19,9 @@ module cal_sar (
     localparam int LAST = SETTLE + 4 * BITS;
 
     logic [4:0] step;
+    logic second;
+    logic [5:0] code_quiet;
+    logic [5:0] code_track;
     logic [1:0] sign_sync;
     logic [1:0] enable_sync;
     logic [2:0] bit_index;
@@ -34,19 +37,22 @@ module cal_sar (
     end
 
     // Synchronise en_sw
-    // This pair has no reset: it samples en_sw during reset too, so the first
-    // search already runs at the bias that tracking will use.
+    // This pair has no reset: it samples en_sw during reset too, so the second search
+    // already runs at the bias that en_sw selects.
     always_ff @(posedge clk) begin
         enable_sync <= {enable_sync[0], en_sw};
     end
 
-    // Step through settle, six bits and the final settle
-    // The bias changes only at the start of a search or once a search is done,
-    // and a rise of en_sw after done starts a new search at tracking bias.
+    // Search at both bias levels, the one en_sw does not select first
+    // A code found at one bias leaves up to 2.7 mV at the other, because the untrimmed offset and
+    // a code's weight both move with the bias, so each level keeps a code of its own.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step <= '0;
+            second <= 1'b0;
             trim <= 6'd32;
+            code_quiet <= 6'd32;
+            code_track <= 6'd32;
             cal <= 1'b0;
             az <= 1'b0;
             boost <= 1'b0;
@@ -54,7 +60,7 @@ module cal_sar (
         end else if (!done) begin
             cal <= 1'b1;
             if (step == 5'd0) begin
-                boost <= enable_sync[1];
+                boost <= second ? !boost : !enable_sync[1];
             end
             if (step == 5'(SETTLE - 1)) begin
                 trim <= 6'd32;
@@ -74,16 +80,21 @@ module cal_sar (
                 endcase
             end
             if (step == 5'(LAST)) begin
-                done <= 1'b1;
-                cal <= 1'b0;
+                if (boost) code_track <= trim;
+                else code_quiet <= trim;
+                if (second) begin
+                    done <= 1'b1;
+                    cal <= 1'b0;
+                end
+                second <= !second;
+                step <= '0;
+            end else begin
+                step <= step + 5'd1;
             end
-            step <= step + 5'd1;
-        end else if (enable_sync[1] && !boost) begin
-            // Search again, at tracking bias
-            done <= 1'b0;
-            step <= 5'd0;
-        end else if (!enable_sync[1] && boost) begin
-            boost <= 1'b0;
+        end else if (enable_sync[1] != boost) begin
+            // Follow en_sw with the bias and the code found at it
+            boost <= enable_sync[1];
+            trim <= enable_sync[1] ? code_track : code_quiet;
         end
     end
 

@@ -3,7 +3,8 @@
 
 source [file join [file dirname [info script]] docpart.tcl]
 
-set offset_figures {offset_mv offset_untrimmed_mv offset_signed_mv offset_untrimmed_signed_mv trim_code}
+set offset_figures {offset_mv offset_untrimmed_mv offset_tracking_signed_mv offset_quiescent_signed_mv
+    offset_untrimmed_signed_mv trim_code trim_code_quiescent}
 
 # Expand a seed list such as "1-30" or "1 4 8"
 proc seed_list {text} {
@@ -87,14 +88,15 @@ proc write_record {output table corner run} {
     set lines {}
     lappend lines "# Offset over mismatch samples"
     lappend lines ""
-    lappend lines "This record is generated. The offset bench was run at the $corner corner for $count fixed-seed mismatch samples (seeds [lindex $seeds 0] to [lindex $seeds end]) with `make sim BENCH=offset CORNER=$corner SEED=N`, which `make offset-stats` runs two at a time, and scripts/offset_stats.tcl wrote the tables below from the run logs. The figures come from $run. The untrimmed offset is the op-amp's input offset at code 32 in reset, and the trimmed offset is the same after the search, both at the quiescent bias. A positive value means that inp sits above inn. The findings at the end are not generated, and are kept when the tables are generated again."
+    lappend lines "This record is generated. The offset bench was run at the $corner corner for $count fixed-seed mismatch samples (seeds [lindex $seeds 0] to [lindex $seeds end]) with `make sim BENCH=offset CORNER=$corner SEED=N`, which `make offset-stats` runs two at a time, and scripts/offset_stats.tcl wrote the tables below from the run logs. The figures come from $run. The untrimmed offset is the op-amp's input offset at code 32 in reset, at quiescent bias. The trimmed offset is read at tracking bias after the searches, at quiescent bias after en_sw has fallen and at tracking bias after it has risen again, and its magnitude is the worst of the three reads. A positive value means that inp sits above inn. The findings at the end are not generated, and are kept when the tables are generated again."
     lappend lines ""
     lappend lines "| Figure | Mean | Sigma | Smallest | Largest | Worst seed |"
     lappend lines "|---|---|---|---|---|---|"
     foreach {key label} {
-        offset_mv "Trimmed offset, magnitude (mV)"
+        offset_mv "Trimmed offset, worst read, magnitude (mV)"
         offset_untrimmed_mv "Untrimmed offset, magnitude (mV)"
-        offset_signed_mv "Trimmed offset, signed (mV)"
+        offset_tracking_signed_mv "Trimmed offset at tracking bias, signed (mV)"
+        offset_quiescent_signed_mv "Trimmed offset at quiescent bias, signed (mV)"
         offset_untrimmed_signed_mv "Untrimmed offset, signed (mV)"
     } {
         set values [dict get $table $key]
@@ -107,11 +109,13 @@ proc write_record {output table corner run} {
     lappend lines ""
     lappend lines "## Samples"
     lappend lines ""
-    lappend lines "| Seed | Untrimmed (mV) | Trimmed (mV) | Trim code |"
-    lappend lines "|---|---|---|---|"
+    lappend lines "| Seed | Untrimmed (mV) | Tracking (mV) | Quiescent (mV) | Tracking code | Quiescent code |"
+    lappend lines "|---|---|---|---|---|---|"
     foreach seed $seeds untrimmed [dict get $table offset_untrimmed_signed_mv] \
-        trimmed [dict get $table offset_signed_mv] code [dict get $table trim_code] {
-        lappend lines [format "| %s | %+.3f | %+.3f | %d |" $seed $untrimmed $trimmed [expr {round($code)}]]
+        tracking [dict get $table offset_tracking_signed_mv] quiescent [dict get $table offset_quiescent_signed_mv] \
+        code [dict get $table trim_code] code_quiescent [dict get $table trim_code_quiescent] {
+        lappend lines [format "| %s | %+.3f | %+.3f | %+.3f | %d | %d |" $seed $untrimmed $tracking $quiescent \
+            [expr {round($code)}] [expr {round($code_quiescent)}]]
     }
     write_keeping_findings $output "[join $lines \n]\n"
 }
@@ -129,7 +133,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "reading [llength $seeds] offset runs at $corner from $runs"
         set table [offset_table $runs $corner $seeds]
         write_record $output $table $corner $run
-        foreach key {offset_mv offset_untrimmed_mv offset_signed_mv offset_untrimmed_signed_mv} {
+        foreach key {offset_mv offset_untrimmed_mv offset_tracking_signed_mv offset_quiescent_signed_mv offset_untrimmed_signed_mv} {
             lassign [mean_sigma [dict get $table $key]] mean sigma
             puts [format "%s mean = %.3f sigma = %.3f" $key $mean $sigma]
         }

@@ -18,7 +18,7 @@ HEIGHT_IN = 5.0
 DPI = 100
 SIZE_LIMIT_KB = 100
 PALETTE_COLOURS = 96
-WINDOW_S = (8.6e-6, 9.6e-6)
+WINDOW_S = (15.35e-6, 16.35e-6)
 PLOTTED_MEANS_V = (1.2, 1.5, 1.7)
 SWEEP_HEADER = ["corner", "rload_ohm", "vmean_v", "source", "efficiency_pct",
                 "tracking_mv", "switching_mhz", "status"]

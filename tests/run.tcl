@@ -152,7 +152,7 @@ lassign [run_case envelope_figures envelope_figures.sp {}] status figures
 expect envelope $figures efficiency_pct 59.386 0.1
 expect envelope $figures switcher_share_pct 63.146 0.1
 expect envelope $figures tracking_mv 21.213 0.1
-expect envelope $figures cal_cycles 26.0 0.05
+expect envelope $figures cal_cycles 53.0 0.05
 expect envelope $figures trim_code 45 0
 expect envelope $figures switching_mhz 40.0 0.5
 expect envelope $figures vgs_p_peak_v 3.1 0.01
@@ -169,13 +169,13 @@ expect envelope $figures rise_charge_nc 0.06 0.003
 
 puts "envelope figures with the inductor gaining 10 mW over the window"
 lassign [run_case envelope_coil envelope_figures.sp {
-    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 50m 8.6u 50m 9.6u 150m)}
+    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 50m 15.35u 50m 16.35u 150m)}
 }] status figures
 expect envelope_coil $figures efficiency_pct 62.51 0.1
 
 puts "envelope figures with the inductor giving up 10 mW instead"
 lassign [run_case envelope_coil_back envelope_figures.sp {
-    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 150m 8.6u 150m 9.6u 50m)}
+    {ifeed lx 0 50m} {ifeed lx 0 pwl(0 150m 15.35u 150m 16.35u 50m)}
 }] status figures
 expect envelope_coil_back $figures efficiency_pct 56.56 0.1
 
@@ -200,7 +200,7 @@ expect envelope_charge $figures rise_charge_nc 0.12 0.005
 
 puts "envelope figures with the output error and the offset reversed"
 lassign [run_case envelope_reversed envelope_figures.sp {
-    {vdc vdc 0 pwl(0 12m 8.35u 12m 8.351u 0)} {vdc vdc 0 pwl(0 -12m 8.35u -12m 8.351u 0)}
+    {vdc vdc 0 pwl(0 12m 15.1u 12m 15.101u 0)} {vdc vdc 0 pwl(0 -12m 15.1u -12m 15.101u 0)}
     {vinp inp inn 0.8m} {vinp inp inn -0.8m}
 }] status figures
 expect envelope_reversed $figures dc_error_mv -12.0 0.05
@@ -218,16 +218,22 @@ expect envelope_ripple $figures offset_tracking_mv 0.8 0.01
 
 puts "envelope figures with the switch node still before the sine"
 set result [run_case envelope_still_before envelope_figures.sp {
-    {vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)} {vswa swa 0 pwl(0 0 8.4u 0 8.4005u 3.3 8.412u 3.3 8.4125u 0 8.425u 0 8.4255u 3.3 8.437u 3.3 8.4375u 0)}
+    {vswa swa 0 pulse(0 3.3 0 0.5n 0.5n 12n 25n)} {vswa swa 0 pwl(0 0 15.15u 0 15.1505u 3.3 15.162u 3.3 15.1625u 0 15.175u 0 15.1755u 3.3 15.187u 3.3 15.1875u 0)}
 }]
 expect_failure envelope_still_before $result {dc_error_mv offset_tracking_mv efficiency_pct}
 
 puts "envelope figures from a deck that sets no window"
 set result [run_case envelope_no_window envelope_figures.sp {
-    {.csparam window_start=8.6u} {}
-    {.csparam window_stop=9.6u} {}
+    {.csparam window_start=15.35u} {}
+    {.csparam window_stop=16.35u} {}
 }]
 expect_failure envelope_no_window $result {efficiency_pct tracking_mv dc_error_mv}
+
+puts "envelope figures from a deck that sets no start of the sine"
+set result [run_case envelope_no_sine envelope_figures.sp {
+    {.csparam sine_start=15.1u} {}
+}]
+expect_failure envelope_no_sine $result {efficiency_pct tracking_mv dc_error_mv cal_cycles}
 
 puts "envelope figures with a longer diode conduction"
 lassign [run_case envelope_diode envelope_figures.sp {
@@ -244,46 +250,99 @@ expect_failure envelope_still $result {diode_ns sw_min_v}
 
 puts "envelope figures with calibration never done"
 set result [run_case envelope_no_done envelope_figures.sp {
-    {vdone done 0 pwl(0 0 8u 0 8.001u 1.2)} {vdone done 0 0}
+    {vdone done 0 pwl(0 0 14.75u 0 14.751u 1.2)} {vdone done 0 0}
 }]
 expect_failure envelope_no_done $result {efficiency_pct tracking_mv switcher_share_pct cal_cycles}
 
 puts "envelope figures with calibration done late"
 set result [run_case envelope_late envelope_figures.sp {
-    {vdone done 0 pwl(0 0 8u 0 8.001u 1.2)} {vdone done 0 pwl(0 0 8.2u 0 8.201u 1.2)}
+    {vdone done 0 pwl(0 0 14.75u 0 14.751u 1.2)} {vdone done 0 pwl(0 0 14.95u 0 14.951u 1.2)}
 }]
 expect_failure envelope_late $result {efficiency_pct tracking_mv switcher_share_pct cal_cycles}
 
 puts "envelope figures from a run that stopped early"
 set result [run_case envelope_short envelope_figures.sp {
-    {.tran 0.2n 9.9u 0 1n} {.tran 0.2n 9.8u 0 1n}
+    {.tran 0.2n 16.65u 0 1n} {.tran 0.2n 16.55u 0 1n}
 }]
 expect_failure envelope_short $result {efficiency_pct tracking_mv switcher_share_pct cal_cycles vgs_p_peak_v gate_excess_v switching_mhz}
 
 puts "offset figures on known signals"
 lassign [run_case offset_figures offset_figures.sp {}] status figures
 expect offset $figures offset_untrimmed_mv 3.0 0.01
-expect offset $figures offset_mv 0.4 0.01
+expect offset $figures offset_tracking_mv 0.4 0.01
+expect offset $figures offset_quiescent_mv 0.9 0.01
+expect offset $figures offset_retrack_mv 0.6 0.01
+expect offset $figures offset_mv 0.9 0.01
+expect offset $figures offset_quiescent_signed_mv -0.9 0.01
 expect offset $figures trim_code 38 0
+expect offset $figures trim_code_quiescent 35 0
 
-puts "offset figures with the sign of the residual reversed"
+puts "offset figures with the sign of every read reversed"
 lassign [run_case offset_reversed offset_figures.sp {
-    {pwl(0 -3m 1.6u -3m 8u 0.4m)} {pwl(0 3m 1.6u 3m 8u -0.4m)}
+    {pwl(0 -3m 1.6u -3m 15u 0.4m 16.2u 0.4m 16.3u -0.9m 18.2u -0.9m 18.3u 0.6m)}
+    {pwl(0 3m 1.6u 3m 15u -0.4m 16.2u -0.4m 16.3u 0.9m 18.2u 0.9m 18.3u -0.6m)}
 }] status figures
 expect offset_reversed $figures offset_untrimmed_mv 3.0 0.01
-expect offset_reversed $figures offset_mv 0.4 0.01
+expect offset_reversed $figures offset_mv 0.9 0.01
+expect offset_reversed $figures offset_tracking_signed_mv -0.4 0.01
+expect offset_reversed $figures offset_quiescent_signed_mv 0.9 0.01
+expect offset_reversed $figures offset_retrack_signed_mv -0.6 0.01
+
+puts "offset figures with the worst read at tracking bias, first"
+lassign [run_case offset_worst_first offset_figures.sp {
+    {15u 0.4m 16.2u 0.4m} {15u -1.1m 16.2u -1.1m}
+}] status figures
+expect offset_worst_first $figures offset_tracking_mv 1.1 0.01
+expect offset_worst_first $figures offset_mv 1.1 0.01
+
+puts "offset figures with the worst read after the rise, last"
+lassign [run_case offset_worst_last offset_figures.sp {
+    {18.3u 0.6m} {18.3u 1.2m}
+}] status figures
+expect offset_worst_last $figures offset_retrack_mv 1.2 0.01
+expect offset_worst_last $figures offset_mv 1.2 0.01
 
 puts "offset figures with calibration never done"
 set result [run_case offset_no_done offset_figures.sp {
-    {vdone done 0 pwl(0 0 8u 0 8.001u 1.2)} {vdone done 0 0}
+    {vdone done 0 pwl(0 0 14.75u 0 14.751u 1.2)} {vdone done 0 0}
 }]
 expect_failure offset_no_done $result {offset_mv offset_untrimmed_mv}
 
 puts "offset figures from a run that stopped early"
 set result [run_case offset_short offset_figures.sp {
-    {.tran 1n 9u 0 5n} {.tran 1n 8.7u 0 5n}
+    {.tran 1n 20u 0 5n} {.tran 1n 19.7u 0 5n}
 }]
-expect_failure offset_short $result {offset_mv offset_untrimmed_mv trim_code}
+expect_failure offset_short $result {offset_mv offset_untrimmed_mv}
+
+puts "offset figures with the bias never falling"
+set result [run_case offset_no_fall offset_figures.sp {
+    {1.2 16.5u 1.2 16.501u 0 18.5u 0 18.501u 1.2)} {1.2)}
+}]
+expect_failure offset_no_fall $result {offset_mv offset_quiescent_mv}
+
+puts "offset figures with the bias falling too late"
+set result [run_case offset_late_fall offset_figures.sp {
+    {1.2 16.5u 1.2 16.501u 0 18.5u 0 18.501u 1.2)} {1.2 17.2u 1.2 17.201u 0 18.5u 0 18.501u 1.2)}
+}]
+expect_failure offset_late_fall $result {offset_mv offset_quiescent_mv}
+
+puts "offset figures with the bias never rising again"
+set result [run_case offset_no_rise offset_figures.sp {
+    {16.501u 0 18.5u 0 18.501u 1.2)} {16.501u 0)}
+}]
+expect_failure offset_no_rise $result {offset_mv offset_retrack_mv}
+
+puts "offset figures from a deck that sets no changes of en_sw"
+set result [run_case offset_no_times offset_figures.sp {
+    {.csparam t_fall={t_fall}} {} {let code_at = t_fall} {let code_at = 16u}
+}]
+expect_failure offset_no_times $result {offset_mv offset_tracking_mv}
+
+puts "trim code from a deck that sets no time to read it"
+set result [run_case offset_no_code_time offset_figures.sp {
+    {let code_at = t_fall} {}
+}]
+expect_failure offset_no_code_time $result {trim_code offset_mv}
 
 source [file join $root tests fingers.tcl]
 source [file join $root tests crossings.tcl]

@@ -1,7 +1,13 @@
 * envelope figures
 
 .control
-* Take the measurement window that the deck sets
+* Take the sine's start and the measurement window that the deck sets
+let sine_from = 0
+let sine_from = sine_start
+if sine_from < 1n
+  echo "error: the deck sets no start of the sine"
+  quit 1
+end
 let win_start = 0
 let win_stop = 0
 let win_start = window_start
@@ -20,13 +26,14 @@ end
 
 let vhalf = v(digs)[length(v(digs)) - 1] / 2
 
-* Check that calibration finished before the envelope
+* Check that calibration finished 0.25 us before the sine
 let t_done = 1
 let t_reset = 1
+let done_by = sine_from - 0.25u
 meas tran t_done when v(done)=$&vhalf rise=1
 meas tran t_reset when v(rst_n)=$&vhalf rise=1
-if t_done > 8.1u
-  echo "error: calibration not done by 8.1 us"
+if t_done > done_by
+  echo "error: calibration not done by $&done_by s"
   quit 1
 end
 let cal_cycles = (t_done - t_reset) / 250n
@@ -34,10 +41,11 @@ let cal_cycles = (t_done - t_reset) / 250n
 * Take the output error and the trimmed offset before the sine, over whole switching cycles
 * A fixed window catches a part of a ripple cycle, which moved both figures by up to 1 mV with its start.
 let vmid = v(bat)[length(v(bat)) - 1] / 2
+let dc_from = sine_from - 0.1u
 let dc_first = -1
 let dc_last = -1
-meas tran dc_first when v(sw)=$&vmid rise=1 from=8.25u to=8.35u
-meas tran dc_last when v(sw)=$&vmid rise=last from=8.25u to=8.35u
+meas tran dc_first when v(sw)=$&vmid rise=1 from=$&dc_from to=$&sine_from
+meas tran dc_last when v(sw)=$&vmid rise=last from=$&dc_from to=$&sine_from
 if dc_last - dc_first < 20n
   echo "error: no whole switching cycle before the sine"
   quit 1

@@ -8,8 +8,12 @@ let stop_at = 0
 let fall_at = t_fall
 let rise_at = t_rise
 let stop_at = t_stop
+if fall_at < 2u
+  echo "error: the deck sets no fall of en_sw"
+  quit 1
+end
 if rise_at < fall_at + 1.5u
-  echo "error: the deck sets no fall and rise of en_sw"
+  echo "error: the deck sets no rise of en_sw after its fall"
   quit 1
 end
 if stop_at < rise_at + 1.5u

@@ -10,8 +10,9 @@ if read_at < 1n
 end
 
 let vhalf = v(digs)[length(v(digs)) - 1] / 2
-let code_wave = (v(xdut.code0) gt vhalf) + 2 * (v(xdut.code1) gt vhalf) + 4 * (v(xdut.code2) gt vhalf)
-+ + 8 * (v(xdut.code3) gt vhalf) + 16 * (v(xdut.code4) gt vhalf) + 32 * (v(xdut.code5) gt vhalf)
+let code_low = (v(xdut.code0) gt vhalf) + 2 * (v(xdut.code1) gt vhalf) + 4 * (v(xdut.code2) gt vhalf)
+let code_high = 8 * (v(xdut.code3) gt vhalf) + 16 * (v(xdut.code4) gt vhalf) + 32 * (v(xdut.code5) gt vhalf)
+let code_wave = code_low + code_high
 meas tran trim_code find code_wave at=$&read_at
 .endc
 .end

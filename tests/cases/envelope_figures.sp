@@ -2,8 +2,9 @@ envelope figures on known signals
 
 .csparam load_ohm=20
 .csparam vdd_corner=3.0
-.csparam window_start=8.6u
-.csparam window_stop=9.6u
+.csparam sine_start=15.1u
+.csparam window_start=15.35u
+.csparam window_stop=16.35u
 
 * Supplies: 0.2 W from the battery, nothing from vdig
 vbat bat 0 3.3
@@ -12,16 +13,16 @@ isupply vdd 0 {0.2/3.3}
 vdigs digs 0 1.2
 rdig digs 0 1meg
 
-* Reset at 1.5 us, done at 8 us
+* Reset at 1.5 us, done at 14.75 us
 vrst rst_n 0 pwl(0 0 1.5u 0 1.501u 1.2)
-vdone done 0 pwl(0 0 8u 0 8.001u 1.2)
+vdone done 0 pwl(0 0 14.75u 0 14.751u 1.2)
 
-* Output 12 mV above the envelope before 8.35 us, then 30 mV of 3 MHz away from it
+* Output 12 mV above the envelope before 15.1 us, then 30 mV of 3 MHz away from it
 venv envs 0 sin(1.5 0.5 1meg)
 renv envs env 50
 venv_out vtrack 0 sin(1.5 0.5 1meg)
-verr verr 0 sin(0 0.03 3meg 8.35u)
-vdc vdc 0 pwl(0 12m 8.35u 12m 8.351u 0)
+verr verr 0 sin(0 0.03 3meg 15.1u)
+vdc vdc 0 pwl(0 12m 15.1u 12m 15.101u 0)
 bout vout 0 v=v(vtrack)+v(verr)+v(vdc)
 rload vout 0 20
 
@@ -63,13 +64,13 @@ vinn inn 0 0.75
 vinp inp inn 0.8m
 .ends
 
-.tran 0.2n 9.9u 0 1n
+.tran 0.2n 16.65u 0 1n
 
 .control
 run
 set edge_inputs_given
 let edge_p_ids = i(vpid)
-let code_at = 9u
+let code_at = 15.75u
 source $ROOT/benches/measure/trim_code.ctl
 source $ROOT/benches/measure/envelope.ctl
 .endc

@@ -2,7 +2,7 @@
 
 cavity-tracker is a hybrid envelope-tracking supply modulator for the cellular power amplifier of a wearable's radio. It is built on IHP SG13G2 with sg13_hv devices, runs from a 3.0 to 3.6 V battery rail between -20 and 85 C, and supplies the PA's drain so that it follows the RF envelope.
 
-A two-stage Miller op-amp with a class-AB output sets the output voltage and supplies the fast current. A 1/100 replica of its output stage senses that current, and a hysteretic comparator, a dead-time buffer and a PMOS/NMOS power stage turn it into a switched current through an external 1 uH inductor, with no clock. The switching path carries most of the load power, so the op-amp only handles the ripple. The op-amp has two bias levels: a quiescent bias while the switcher is disabled, and a tracking bias with three times the tail, class-AB and trim DAC currents while it runs, which halves the op-amp's output impedance and so the ripple. At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC, with the op-amp's inputs shorted and the switcher off, at the bias that tracking will use. While the switcher is disabled a damper of about 450 ohm joins sw to vout, so the idle inductor cannot ring with the switch node.
+A two-stage Miller op-amp with a class-AB output sets the output voltage and supplies the fast current. A 1/100 replica of its output stage senses that current, and a hysteretic comparator, a dead-time buffer and a PMOS/NMOS power stage turn it into a switched current through an external 1 uH inductor, with no clock. The switching path carries most of the load power, so the op-amp only handles the ripple. The op-amp has two bias levels: a quiescent bias while the switcher is disabled, and a tracking bias with three times the tail, class-AB and trim DAC currents while it runs, which halves the op-amp's output impedance and so the ripple. At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC, with the op-amp's inputs shorted and the switcher off, once at each bias level, and the logic keeps a code for each level. While the switcher is disabled a damper of about 450 ohm joins sw to vout, so the idle inductor cannot ring with the switch node.
 
 The dead-time buffer keeps the body diodes of the power stage out of conduction, so no power gate sees more than its supply by a few tenths of a volt. On a rising edge the PMOS turn-on runs through a current-starved stage whose control voltage a sampling loop trims edge by edge, from whether the NMOS gate had left before the PMOS gate arrived, and it settles with a few tens of picoseconds of overlap. While the switcher is disabled, a replica of that stage presets the control voltage near where the loop settles, so the loop starts settled on the first edge. On a falling edge the NMOS starts from the first stage of the PMOS driver. When the switcher stops, the PMOS turns off and the NMOS is held on until a comparator on sw sees the inductor current reach zero. A replica of the NMOS, fed from vout, gives the comparator a lead that follows the current's slope vout / L, so the NMOS lets go within about 10 mA of zero at every output level and corner. A timer of about 0.8 us ends a hold in which the current never reverses, as when vout is left to the load. A snubber of about 150 ohm joins sw to vout from the comparator's decision until the timer runs out, and the damper closes once the NMOS has let go.
 
@@ -102,7 +102,7 @@ The row benches of `benches/` (envelope, offset, loop, noise, quiescent) and the
 | iref | input | 10 uA bias reference, sourced into the pin |
 | clk | input | 4 MHz calibration clock at vdig level |
 | rst_n | input | low holds the logic in reset, its rising edge starts calibration. Hold it low for at least two clock cycles. |
-| en_sw | input | allows the switcher and selects the tracking bias. A rise after calibration starts a second search at that bias. |
+| en_sw | input | allows the switcher and selects the tracking bias, with the trim code found at it |
 | env | input | envelope, the wanted output (0.7 to 2.2 V) |
 | vout | output | PA supply, 0.7 to 2.2 V, with 5 pF on chip |
 | sw | output | switch node to the external inductor |
@@ -112,7 +112,7 @@ The inductor (1 uH in series with 1.571 ohm, a Q of 40 at 10 MHz) connects sw to
 
 ## Calibration and the bias level
 
-While rst_n is low the logic holds the trim at code 32 with the switcher off. Its rising edge starts a search of 27 clock cycles at the bias that en_sw selects, and done then closes the loop and allows the switcher if en_sw is high. The bias changes only between searches. If en_sw rises after done, the logic raises the bias and searches again before it allows the switcher. If en_sw falls, the switcher stops at once and the bias falls on a later clock, with the code kept.
+While rst_n is low the logic holds the trim at code 32 with the switcher off. Its rising edge starts two searches of 27 clock cycles each, the first at the bias level that en_sw does not select and the second at the one it selects, and the logic keeps the code of each. done then closes the loop and allows the switcher if en_sw is high. The bias changes only between searches. After done, a change of en_sw moves the bias on a later clock and loads the code found at that bias on the same edge, with no new search. If en_sw rises, the switcher starts with the bias. If en_sw falls, the switcher stops at once and the bias falls after it. A code found at one bias level can leave over 2 mV of offset at the other, so neither code is ever used at the other level.
 
 ## Layout of the repository
 

@@ -109,7 +109,7 @@ The target is at least 30 mV per mV with any PA load. The read gain changes by l
 | Code 32 from the DAC's zero (LSB) | 1.04 | 1.01 |
 | Trim range down and up, trim_range (mV) | 22.9 and 22.9 | 32.6 and 32.5 |
 
-The specification asks for plus or minus 20 mV at the op-amp's input. Note that the step grows by about 1.4 times at tracking bias although the cells step with the tail, because the input pair runs in moderate inversion and its gm grows less than its current. The search runs again at tracking bias, so no code is carried from one level to the other. The narrowest range of all the crossings is at ff, 3.6 V, -20 C at quiescent bias.
+The specification asks for plus or minus 20 mV at the op-amp's input. Note that the step grows by about 1.4 times at tracking bias although the cells step with the tail, because the input pair runs in moderate inversion and its gm grows less than its current. A search runs at each bias level at start-up, so no code is carried from one level to the other. The narrowest range of all the crossings is at ff, 3.6 V, -20 C at quiescent bias.
 
 ## Comparator and current sense
 

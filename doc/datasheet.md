@@ -4,7 +4,7 @@ cavity-tracker is an envelope-tracking supply modulator on IHP SG13G2 with sg13_
 
 Two paths share the load current. A two-stage Miller op-amp with a class-AB output holds vout at env and supplies the fast part of the current. A 1/100 replica of the op-amp's output stage senses that current, and a hysteretic comparator, a dead-time driver and a PMOS/NMOS power stage turn it into a switched current through an external 1 uH inductor. This path has no clock and carries most of the load power, so the op-amp only handles the inductor's ripple. The op-amp runs at a quiescent bias while the switcher is disabled and at a tracking bias, with three times the tail, class-AB and trim currents, while it runs. The higher bias lowers the op-amp's output impedance and with it the output ripple.
 
-At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC. It reads the sign of the offset with the op-amp's inputs shorted and the switcher off, at the bias that tracking will use. While the switcher is disabled, a damper of about 450 ohm joins sw to vout so that the idle inductor cannot ring with the switch node.
+At power-up a successive-approximation search in SystemVerilog trims the op-amp's offset through a 6-bit current DAC. It reads the sign of the offset with the op-amp's inputs shorted and the switcher off, once at each bias level, and the logic keeps a code for each level. While the switcher is disabled, a damper of about 450 ohm joins sw to vout so that the idle inductor cannot ring with the switch node.
 
 ## Block diagram
 
@@ -57,9 +57,9 @@ The whole-circuit figures in this datasheet were taken with the sources below, a
 
 ### Start-up and calibration
 
-Hold rst_n low for at least two clock cycles after the supplies are up. While it is low, the logic holds the trim at code 32 with the switcher off. The rising edge of rst_n starts a search of 27 clock cycles at the bias that en_sw selects, and done rises when it ends. The specification allows 64 cycles. Hold env steady while the search runs, because the search trims the offset at the op-amp's input level of that moment. The benches hold env at 1.5 V and start the envelope only after done.
+Hold rst_n low for at least two clock cycles after the supplies are up. While it is low, the logic holds the trim at code 32 with the switcher off. The rising edge of rst_n starts two searches of 27 clock cycles each, the first at the bias level that en_sw does not select and the second at the one it selects, and done rises 53 cycles after the edge. The specification allows 64 cycles. Hold env steady while the search runs, because the search trims the offset at the op-amp's input level of that moment. The benches hold env at 1.5 V and start the envelope only after done.
 
-When done rises, the loop closes and the switcher starts if en_sw is high. If you raise en_sw after done, the logic raises the bias and searches again before it allows the switcher, so the code always belongs to the bias in use. If you lower en_sw, the switcher stops at once and the bias falls on a later clock cycle, with the code kept. The stop ends in the NMOS phase: the NMOS stays on until the inductor current has fallen to zero, which takes about L times the current over vout (50 ns from 100 mA at 2 V), and the damper then holds sw near vout. If nothing holds vout, the current decays without crossing zero, and a timer ends the hold after about 0.8 us at typ (0.5 to 1.4 us over the corners and crossings).
+When done rises, the loop closes and the switcher starts if en_sw is high. If you raise en_sw after done, the logic raises the bias on a later clock cycle and loads the code found at tracking bias on the same edge, and the switcher starts with the bias. If you lower en_sw, the switcher stops at once and the bias falls on a later clock cycle, with the code found at quiescent bias loaded on the same edge. Until the bias falls, the op-amp runs disabled at tracking bias, where with no load its phase margin falls below 50 degrees at the slow corner, so keep clk running. Neither change opens the loop, and the code in use always belongs to the bias in use. The stop ends in the NMOS phase: the NMOS stays on until the inductor current has fallen to zero, which takes about L times the current over vout (50 ns from 100 mA at 2 V), and the damper then holds sw near vout. If nothing holds vout, the current decays without crossing zero, and a timer ends the hold after about 0.8 us at typ (0.5 to 1.4 us over the corners and crossings).
 
 ### Envelope
 

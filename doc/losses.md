@@ -67,7 +67,7 @@ A missing corner, a log without one of the figures, a figure that is not a numbe
 
 ## Results
 
-The table below was written by `scripts/losses.tcl` from the envelope logs at typ, slow and fast of the sign-off run that `.ci/run` made in a clean clone of commit 17bfd8e on the 8-core machine, with an empty HOME and nothing else running. The losses are taken over the bench's one-period window of 8.6 to 9.6 us.
+The table below was written by `scripts/losses.tcl` from the envelope logs at typ, slow and fast of the sign-off run that `.ci/run` made in a clean clone of commit 17bfd8e on the 8-core machine, with an empty HOME and nothing else running. The losses are taken over the bench's one-period window, which starts 0.25 us after the sine (8.6 to 9.6 us in that run, 15.35 to 16.35 us since calibration runs a search at each bias level).
 
 The op-amp's quiescent and ripple losses together are the largest share at every corner, ahead of the switch conduction and the inductor's resistance, and the gate drive follows the supply from slow to fast. The body diode conducts on no edge of the window.
 

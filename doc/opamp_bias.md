@@ -46,6 +46,6 @@ These figures come from the schematics (not the extracted layout), with `opamp_s
 
 The trim rows at typical and slow and the typical noise row were run with the 3.5x class-AB step, which the tail and DAC rows do not depend on. The loop bench at 10 ohm crosses over at 50 to 123 MHz, because the load lowers the loop gain. The crossover target applies to `opamp_zout`. The systematic input offset at trim code 32 in closed loop is 0.1 to 0.4 mV at the quiescent bias and 0.2 to 1.0 mV at the tracking bias over the three corners.
 
-At the tracking bias one trim code weighs about 1.4 times more than at the quiescent bias, because the input pair is in moderate inversion and its gm grows more slowly than its current. The range covers +-20 mV at both levels at the fast and typical corners, while the slow corner's quiescent range (-19.1 to +18.5 mV) is as it was before this change. The search runs again at the tracking bias before the switcher starts, so each code is used only at the bias it was found at.
+At the tracking bias one trim code weighs about 1.4 times more than at the quiescent bias, because the input pair is in moderate inversion and its gm grows more slowly than its current. The range covers +-20 mV at both levels at the fast and typical corners, while the slow corner's quiescent range (-19.1 to +18.5 mV) is as it was before this change. A search runs at each bias level at start-up, so each code is used only at the bias it was found at.
 
 The `quiescent` bench at the typical corner gives 2.28 mA on these schematics, against 2.42 mA before. The envelope and offset benches, the extracted layout and the crossings of the passives against the transistors were not run with these sizes.
