@@ -62,7 +62,7 @@ Four planted faults check that the sign-off run catches a slip of a designer: th
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim and Icarus Verilog, OpenVAF, Magic, netgen and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`. `make plots` also needs Python 3 with its venv module and access to PyPI, because it installs matplotlib into the build folder. `doc/datasheet.md` is the user guide of the IP, with the specification's rows at every corner, the efficiency sweep and the plots.
 
-Each target below was run once, in the order of the table, in a clean clone of commit 3702d3d with an empty HOME on the 8-core machine. Since then `make opamp-pex` prints a line for each merged netlist that says how many devices took their schematic names, and `make tb-typ` says first that it runs for about five minutes and where its log is, and which netlists the op-amp and trim DAC come from. Neither was run again in a clean clone. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
+Each target below was run once, in the order of the table, in a clean clone of commit 3702d3d with an empty HOME on the 8-core machine. Since then `make opamp-pex` prints a line for each merged netlist that says how many devices took their schematic names, and `make tb-typ` says first that it runs for about five minutes and where its log is, and which netlists the op-amp and trim DAC come from. Neither was run again in a clean clone. The calibration logic now searches at both bias levels, so calibration takes 53 cycles where the table's runs print 26, the logic bench runs 302 cases, and the offset bench prints its reads at each bias level. tb-typ, corners, cal and sweep-eff ran at the same time, after `make` had built the netlists and the logic. The third column gives what the target printed and how long it took.
 
 | Target | What it does | What it printed |
 |---|---|---|
